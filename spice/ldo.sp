@@ -1,0 +1,58 @@
+.subckt ldo VRECT VSS VOUT FB FBIN VREF IB_EA PGOOD LIGHT
+
+XCORE VRECT VSS VOUT FBIN VREF IB_EA PGOOD LIGHT_H ldo_core
+
+* feedback divider, five equal units
+XRD1 VOUT D1 VSS rhigh w=2u l=352u $ 250 kohm, 2 um wide for matching
+XRD2 D1 D2 VSS rhigh w=2u l=352u
+XRD3 D2 FB VSS rhigh w=2u l=352u
+XRD4 FB D4 VSS rhigh w=2u l=352u
+XRD5 D4 VSS VSS rhigh w=2u l=352u
+XCFF VOUT FB cap_cmim w=7u l=7u $ cancels the divider pole on the input pair gate
+
+* output-good detector, trips near 0.9 V
+XPCT CT IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=2u ng=1 $ 50 nA
+XPCA CA FB CT CT sg13_lv_pmos w=1u l=2u ng=1
+XPCB CB VREF CT CT sg13_lv_pmos w=3u l=2u ng=1 $ three times wider, about 35 mV offset
+XNCA CA CA VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XNCB CB CA VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XNOK OKC CB VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+XNOKC OKB VOUT OKC VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ gate on vout keeps the detector low until the output is up
+XPOK OKB IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=2u ng=1 $ 50 nA
+XPOKE OKB PGOOD VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ switch
+XPOKI OK OKB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
+XNOKI OK OKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+
+* light level shifter, vout domain to vrect domain
+XPLI LIGHTB LIGHT VOUT VOUT sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum
+XNLI LIGHTB LIGHT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
+XNLA LA LIGHT VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ strong, full drive at 0.96 V
+XNLAC XA VOUT LA VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ shields the thin oxide
+XNLB LB LIGHTB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XNLBC XB VOUT LB VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XPXA XA XB VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ weak latch, loses to the pull-downs at 3 V
+XPXB XB XA VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1
+
+* start-up override, light only after enable and output good
+XPL1 NL XB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XPL2 NL PGOOD VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XPL3 NL OK VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XNL1 NL XB NL1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XNL2 NL1 PGOOD NL2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XNL3 NL2 OK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XPLH LIGHT_H NL VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XNLH LIGHT_H NL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* bleeder, heavy only and after the same release
+XPH1 NH XA VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XPH2 NH PGOOD VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XPH3 NH OK VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XNH1 NH XA NH1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XNH2 NH1 PGOOD NH2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XNH3 NH2 OK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XPHB BLEED NH VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XNHB BLEED NH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XRB VOUT BLD VSS rhigh w=1u l=84u $ 125 kohm, 8 uA
+XNB BLD BLEED VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ switch
+
+.ends
