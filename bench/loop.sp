@@ -2,17 +2,17 @@
 .include ../spice/ldo.sp
 .include lib/lightdrv.sp
 
-.subckt loopcase INJ params: sel=0 iload=0
+.subckt loopcase INJ params: lightrange=1 iload=0
 vdd src 0 {vdd}
 rsrc src vrect 50
 xstore vrect 0 cap_cmim w=816u l=816u
-xib vrect 0 ib_ea ib_pg bok ibias
-xpg vrect 0 vref ib_pg bok pgood pgood
+xbias vrect 0 ib_ea ib_pg bok ibias
+xgood vrect 0 vref ib_pg bok pgood pgood
 vref vrefsrc 0 0.4
 rref vrefsrc vref 10k
-vsel selsrc 0 {sel}
+vsel selsrc 0 {lightrange ? 0 : vlogic}
 rsel selsrc sel 10k
-xdrv sel light vout 0 lightdrv
+xdrive sel light vout 0 lightdrv
 xldo vrect 0 vout fb fbin vref ib_ea pgood light ldo
 xload vout 0 cap_cmim w=258u l=258u
 iload vout 0 {iload}
@@ -24,37 +24,27 @@ cinj inj fbin 1
 * input pair gate copy on the divider side
 xgate bias fb bias bias sg13_lv_pmos w=8u l=2u ng=2
 vbias bias 0 0.75
+
+* newton has no dc path through the break to find the regulated state, so every case starts near it
+.nodeset v(vout)=1 v(fb)=0.4 v(fbin)=0.4 v(pgood)={vdd} v(bok)={vdd}
++ v(ib_ea)={vdd-0.73} v(light)={lightrange ? 1 : 0} v(xldo.lightb)={lightrange ? 0 : 1} v(xldo.la)={lightrange ? 0 : 0.63} v(xldo.lb)={lightrange ? 0.63 : 0}
++ v(xldo.xa)={lightrange ? 0 : vdd} v(xldo.xb)={lightrange ? vdd : 0} v(xldo.ok)={vdd} v(xldo.okb)=0 v(xldo.okc)=0
++ v(xldo.ca)=0.18 v(xldo.cb)=0.7 v(xldo.ct)=0.72 v(xldo.nl)={lightrange ? 0 : vdd} v(xldo.nl1)=0
++ v(xldo.nl2)=0 v(xldo.nh)={lightrange ? vdd : 0} v(xldo.nh1)=0 v(xldo.nh2)=0 v(xldo.light_h)={lightrange ? vdd : 0}
++ v(xldo.bleed)={lightrange ? 0 : vdd} v(xldo.bld)={lightrange ? 1 : 0.01} v(xldo.d1)=0.8 v(xldo.d2)=0.6 v(xldo.d4)=0.2
++ v(xldo.xcore.enb)=0 v(xldo.xcore.heavy_h)={lightrange ? 0 : vdd} v(xldo.xcore.gate)={lightrange ? vdd-0.47 : vdd-0.82} v(xldo.xcore.dl)={lightrange ? vdd-0.63 : vdd-0.92} v(xldo.xcore.pcl)={lightrange ? vdd-0.32 : vdd-0.24}
++ v(xldo.xcore.pcr)={lightrange ? vdd-0.32 : vdd-0.24} v(xldo.xcore.psl)={lightrange ? vdd-0.015 : vdd-0.13} v(xldo.xcore.psr)={lightrange ? vdd-0.015 : vdd-0.13} v(xldo.xcore.fl)={lightrange ? 0.475 : 0.372} v(xldo.xcore.fr)={lightrange ? 0.475 : 0.372}
++ v(xldo.xcore.cx)={lightrange ? 0.475 : 0.469} v(xldo.xcore.ssl)=0.15 v(xldo.xcore.ssr)=0.15 v(xldo.xcore.shl)={lightrange ? 0.47 : 0.175} v(xldo.xcore.shr)={lightrange ? 0.47 : 0.175}
++ v(xldo.xcore.whl)={lightrange ? 0.47 : 0.005} v(xldo.xcore.whr)={lightrange ? 0.47 : 0.005} v(xldo.xcore.tail)={lightrange ? 0.71 : 0.79} v(xldo.xcore.taile)={lightrange ? 0.72 : 0.83} v(xldo.xcore.tailm)={lightrange ? 0.93 : 1.02}
++ v(xldo.xcore.tailh)={lightrange ? vdd : 1.07} v(xldo.xcore.vbns)=0.452 v(xldo.xcore.vbnc)=1.214 v(xldo.xcore.vbp)={vdd-1.12} v(xldo.xcore.srs)=0.15
++ v(xldo.xcore.sbs)=0.15 v(xldo.xcore.sbc)=0.476 v(xldo.xcore.vfx)={lightrange ? 0.75 : 0.47} v(xldo.xcore.sxs)={lightrange ? 0.47 : 0.15} v(xldo.xcore.wxs)={lightrange ? 0.47 : 0}
 .ends
 
 vinj inj 0 dc 0 ac 1
-xlight_0 inj loopcase sel=0 iload=0
-xlight_max inj loopcase sel=0 iload=20u
-xheavy_0 inj loopcase sel={vlogic} iload=0
-xheavy_max inj loopcase sel={vlogic} iload=200u
-
-* the break leaves newton without a dc path to the loop's state, so every case starts near regulation
-.nodeset v(xlight_0.vout)=1 v(xlight_0.fb)=0.4 v(xlight_0.fbin)=0.4 v(xlight_0.pgood)={vdd} v(xlight_0.bok)={vdd} v(xlight_0.light)=1
-+ v(xlight_0.xldo.lightb)=0 v(xlight_0.xldo.xa)=0 v(xlight_0.xldo.xb)={vdd} v(xlight_0.xldo.ok)={vdd} v(xlight_0.xldo.okb)=0
-+ v(xlight_0.xldo.nl)=0 v(xlight_0.xldo.nh)={vdd} v(xlight_0.xldo.light_h)={vdd} v(xlight_0.xldo.bleed)=0
-+ v(xlight_0.xldo.xcore.heavy_h)=0 v(xlight_0.xldo.xcore.enb)=0 v(xlight_0.xldo.xcore.gate)={vdd-0.5} v(xlight_0.xldo.xcore.vbns)=0.45
-+ v(xlight_0.xldo.xcore.tail)=0.75 v(xlight_0.xldo.xcore.fl)=0.45 v(xlight_0.xldo.xcore.fr)=0.45
-.nodeset v(xlight_max.vout)=1 v(xlight_max.fb)=0.4 v(xlight_max.fbin)=0.4 v(xlight_max.pgood)={vdd} v(xlight_max.bok)={vdd} v(xlight_max.light)=1
-+ v(xlight_max.xldo.lightb)=0 v(xlight_max.xldo.xa)=0 v(xlight_max.xldo.xb)={vdd} v(xlight_max.xldo.ok)={vdd} v(xlight_max.xldo.okb)=0
-+ v(xlight_max.xldo.nl)=0 v(xlight_max.xldo.nh)={vdd} v(xlight_max.xldo.light_h)={vdd} v(xlight_max.xldo.bleed)=0
-+ v(xlight_max.xldo.xcore.heavy_h)=0 v(xlight_max.xldo.xcore.enb)=0 v(xlight_max.xldo.xcore.gate)={vdd-0.5} v(xlight_max.xldo.xcore.vbns)=0.45
-+ v(xlight_max.xldo.xcore.tail)=0.75 v(xlight_max.xldo.xcore.fl)=0.45 v(xlight_max.xldo.xcore.fr)=0.45
-.nodeset v(xheavy_0.vout)=1 v(xheavy_0.fb)=0.4 v(xheavy_0.fbin)=0.4 v(xheavy_0.pgood)={vdd} v(xheavy_0.bok)={vdd} v(xheavy_0.light)=0
-+ v(xheavy_0.xldo.lightb)=1 v(xheavy_0.xldo.xa)={vdd} v(xheavy_0.xldo.xb)=0 v(xheavy_0.xldo.ok)={vdd} v(xheavy_0.xldo.okb)=0
-+ v(xheavy_0.xldo.nl)={vdd} v(xheavy_0.xldo.nh)=0 v(xheavy_0.xldo.light_h)=0 v(xheavy_0.xldo.bleed)={vdd}
-+ v(xheavy_0.xldo.xcore.heavy_h)={vdd} v(xheavy_0.xldo.xcore.enb)=0 v(xheavy_0.xldo.xcore.gate)={vdd-0.5} v(xheavy_0.xldo.xcore.vbns)=0.45
-+ v(xheavy_0.xldo.xcore.tail)=0.75 v(xheavy_0.xldo.xcore.fl)=0.45 v(xheavy_0.xldo.xcore.fr)=0.45
-.nodeset v(xheavy_max.vout)=1 v(xheavy_max.fb)=0.4 v(xheavy_max.fbin)=0.4 v(xheavy_max.pgood)={vdd} v(xheavy_max.bok)={vdd} v(xheavy_max.light)=0
-+ v(xheavy_max.xldo.lightb)=1 v(xheavy_max.xldo.xa)={vdd} v(xheavy_max.xldo.xb)=0 v(xheavy_max.xldo.ok)={vdd} v(xheavy_max.xldo.okb)=0
-+ v(xheavy_max.xldo.nl)={vdd} v(xheavy_max.xldo.nh)=0 v(xheavy_max.xldo.light_h)=0 v(xheavy_max.xldo.bleed)={vdd}
-+ v(xheavy_max.xldo.xcore.heavy_h)={vdd} v(xheavy_max.xldo.xcore.enb)=0 v(xheavy_max.xldo.xcore.gate)={vdd-0.5} v(xheavy_max.xldo.xcore.vbns)=0.45
-+ v(xheavy_max.xldo.xcore.tail)=0.75 v(xheavy_max.xldo.xcore.fl)=0.45 v(xheavy_max.xldo.xcore.fr)=0.45
-
-
+xlight_0 inj loopcase lightrange=1 iload=0
+xlight_max inj loopcase lightrange=1 iload=20u
+xheavy_0 inj loopcase lightrange=0 iload=0
+xheavy_max inj loopcase lightrange=0 iload=200u
 
 .control
 set num_threads=1

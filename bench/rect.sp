@@ -31,6 +31,11 @@ IHI vrhi 0 40u
 set num_threads=1
 save v(vrlo) v(vrhi)
 tran 34p 2u 0 34p
+let tlast = time[length(time) - 1]
+if tlast < 2u - 1n
+  echo "error: transient stopped at $&tlast s"
+  quit 1
+end
 
 let mean_lo = -1e30
 let early_lo = -1e30

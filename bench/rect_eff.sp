@@ -13,7 +13,7 @@ RP srcp inp 25
 RN srcn inn 25
 XM inp inn rfp rfn match915
 XR rfp rfn out 0 rect
-XS out 0 cap_cmim w=115u l=115u
+XS out 0 cap_cmim w=115u l=115u $ 20 pF rf bypass
 RS out hold 10
 VH hold 0 {vhold}
 .ends
@@ -34,10 +34,14 @@ XL5 srcp srcn out5 held vhold=2.6
 set num_threads=1
 save v(out1) v(out2) v(out3) v(out4) v(out5) i(v.xl1.vh) i(v.xl2.vh) i(v.xl3.vh) i(v.xl4.vh) i(v.xl5.vh)
 tran 34p 0.5u 0 34p
+let tlast = time[length(time) - 1]
+if tlast < 0.5u - 1n
+  echo "error: transient stopped at $&tlast s"
+  quit 1
+end
 
 let available = 0.317^2 / (8 * 50)
 let eff_peak = -1e30
-let count = 0
 
 let volt = -1e30
 let amp = -1e30

@@ -1,20 +1,20 @@
 .subckt rect RFP RFN VRECT VSS
 
 * stage 1
-* coupling capacitors have their bottom plate on the rf side, where its substrate load is absorbed by the match
-XC1P pos1 RFP cap_cmim w=25.8u l=25.8u $ 1 pF, ten times the phase node's device load, droops 44 mV a cycle at 40 uA
+* The coupling capacitors have their bottom plate on the rf side, so its substrate load is absorbed by the match.
+XC1P pos1 RFP cap_cmim w=25.8u l=25.8u $ 1 pF keeps the swing on the switches and the droop at 40 uA to about 20 mV a half cycle
 XC1N neg1 RFN cap_cmim w=25.8u l=25.8u
 XE1P pos1 VSS cap_cmim w=2.6u l=2.6u $ estimated wire load, 10 fF
 XE1N neg1 VSS cap_cmim w=2.6u l=2.6u
-XN1P pos1 neg1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1 $ minimum length for the lowest threshold, 8 um best balances on-resistance against leakage and swing loss
+XN1P pos1 neg1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1 $ minimum length for the lowest threshold, wider loads the phase node and leaks, narrower conducts too little
 XN1N neg1 pos1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XP1P pos1 neg1 out1 out1 sg13_lv_pmos w=16u l=0.13u ng=1 $ twice the nmos width for equal conduction
 XP1N neg1 pos1 out1 out1 sg13_lv_pmos w=16u l=0.13u ng=1
 XH1 out1 VSS cap_cmim w=18.3u l=18.3u $ 0.5 pF holds the tap against the stage current's ripple and settles in nanoseconds
 
 * stage 2
-* Each upper stage has its nmos pair in an isolated p-well (isolbox) tied to the stage's lower tap and its ring on the upper tap.
-* Every terminal then stays inside the stage's own window (a quarter of VRECT plus the swing), so the LV oxide is safe up to 3.0 V and the body effect is gone.
+* The nmos pairs of stages 2 to 4 sit in isolated p-wells (isolbox), each tied to its lower tap with the ring on the upper tap.
+* Every terminal then stays within a quarter of VRECT plus the swing (0.88 V at most with VRECT at 3.0 V), so the LV devices are safe and have no body effect.
 XC2P pos2 RFP cap_cmim w=25.8u l=25.8u
 XC2N neg2 RFN cap_cmim w=25.8u l=25.8u
 XE2P pos2 VSS cap_cmim w=2.6u l=2.6u

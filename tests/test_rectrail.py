@@ -67,3 +67,12 @@ def test_command_garbled_figure_fails(tmp_path, capsys):
 def test_command_missing_log_fails(tmp_path, capsys):
     assert rectrail.main(["rectrail", str(tmp_path)]) == 1
     assert "run.log" in capsys.readouterr().out
+
+
+def test_command_notes_an_extrapolated_rail(tmp_path, capsys):
+    folder = log(tmp_path, "mean_lo_v = 1.45\nslope_lo_vps = 3.4e4\n"
+                           "mean_hi_v = 1.65\nslope_hi_vps = 3.3e4\n")
+    assert rectrail.main(["rectrail", str(folder)]) == 0
+    out = capsys.readouterr().out
+    assert "vrect_40u = 8.25000" in out
+    assert "above both presets" in out

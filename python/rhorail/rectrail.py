@@ -61,6 +61,12 @@ def main(argv):
         print(f"error: {error}")
         return 1
     print(f"vrect_40u = {rail:.5f}")
+    low, high = figures["mean_lo_v"], figures["mean_hi_v"]
+    if not low <= rail <= high:
+        # far from the presets the straight line says only on which side the rail lies
+        side = "above" if rail > high else "below"
+        print(f"note: the rail lies {side} both presets, so vrect_40u is extrapolated "
+              f"{min(abs(rail - low), abs(rail - high)):.3f} V beyond them")
     return 0
 
 
