@@ -1,4 +1,4 @@
-* rhorail whole chain from a 1.2 V preset rail, RF on, heavy range, 10 uA load
+* rhorail whole chain from a 1.2 V preset rail, RF on, heavy range, 100 kohm load (10 uA at 1.0 V)
 .include ../spice/match915.sp
 .include ../spice/ldo.sp
 .include ../spice/rhorail.sp
@@ -22,16 +22,24 @@ rsel selsrc sel 10k
 xdrv sel light vout 0 lightdrv
 
 xload vout 0 cap_cmim w=258u l=258u
-iload vout 0 10u
+rload vout 0 100k
 
-* storage and rectifier taps preset in equal quarters, regulator off
-.ic v(vrect)=1.2 v(xtop.xrect.out1)=0.3 v(xtop.xrect.out2)=0.6 v(xtop.xrect.out3)=0.9
-.ic v(pgood)=0 v(vout)=0
+* Storage and rectifier taps are preset in equal quarters and every other node starts at 0,
+* so the run takes no operating point: with the rail forced, newton falls back to a transient
+* operating point that drains the storage. The kit capacitors' inner plates are set as well.
+.ic v(vrect)=1.2 v(xtop.xstore.1)=1.2
+.ic v(xtop.xrect.out1)=0.3 v(xtop.xrect.xh1.1)=0.3 v(xtop.xrect.out2)=0.6 v(xtop.xrect.xh2.1)=0.6
+.ic v(xtop.xrect.out3)=0.9 v(xtop.xrect.xh3.1)=0.9
+
+* Tens of thousands of RF periods at reltol 1e-4 take close to an hour, and the figures
+* judged are a 4% window and microsecond times, so this run relaxes reltol and takes 22
+* points an RF period.
+.option reltol=1e-3
 
 .control
 set num_threads=1
 save v(vrect) v(vout) v(pgood)
-tran 34p 25u 0 34p
+tran 50p 15u 0 50p uic
 
 let t_pg = -1e30
 let vout_end = -1e30
@@ -39,7 +47,7 @@ let vrect_low = -1e30
 let pg_start = -1e30
 meas tran pg_start find v(pgood) at=10n
 meas tran t_pg when v(pgood)=0.65 rise=1
-meas tran vout_end avg v(vout) from=24u to=25u
+meas tran vout_end avg v(vout) from=14u to=15u
 if pg_start < -1e29
   echo "error: measure pg_start failed"
   quit 1
@@ -52,7 +60,7 @@ if t_pg < -1e29
   echo "error: measure t_pg failed, power-good never rose"
   quit 1
 end
-meas tran vrect_low min v(vrect) from=$&t_pg to=25u
+meas tran vrect_low min v(vrect) from=$&t_pg to=15u
 if vrect_low < -1e29
   echo "error: measure vrect_low failed"
   quit 1

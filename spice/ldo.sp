@@ -12,11 +12,11 @@ XCFF VOUT FB cap_cmim w=7u l=7u $ cancels the divider pole on the input pair gat
 
 * output-good detector, trips near 0.9 V
 XPCT CT IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=2u ng=1 $ 50 nA
-XPCA CA FB CT CT sg13_lv_pmos w=1u l=2u ng=1
+XPCA CA FB CT CT sg13_lv_pmos w=1u l=2u ng=1 $ weak inversion
 XPCB CB VREF CT CT sg13_lv_pmos w=3u l=2u ng=1 $ three times wider, about 35 mV offset
-XNCA CA CA VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XNCA CA CA VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ long, low gain error
 XNCB CB CA VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-XNOK OKC CB VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+XNOK OKC CB VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ far stronger than the 50 nA load
 XNOKC OKB VOUT OKC VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ gate on vout keeps the detector low until the output is up
 XPOK OKB IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=2u ng=1 $ 50 nA
 XPOKE OKB PGOOD VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ switch
@@ -34,23 +34,23 @@ XPXA XA XB VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ weak latch, loses to the 
 XPXB XB XA VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1
 
 * start-up override, light only after enable and output good
-XPL1 NL XB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XPL1 NL XB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
 XPL2 NL PGOOD VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
 XPL3 NL OK VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
-XNL1 NL XB NL1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XNL1 NL XB NL1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ doubled for the series stack
 XNL2 NL1 PGOOD NL2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XNL3 NL2 OK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XPLH LIGHT_H NL VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XPLH LIGHT_H NL VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
 XNLH LIGHT_H NL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * bleeder, heavy only and after the same release
-XPH1 NH XA VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XPH1 NH XA VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
 XPH2 NH PGOOD VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
 XPH3 NH OK VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
-XNH1 NH XA NH1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XNH1 NH XA NH1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ doubled for the series stack
 XNH2 NH1 PGOOD NH2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XNH3 NH2 OK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XPHB BLEED NH VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XPHB BLEED NH VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
 XNHB BLEED NH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XRB VOUT BLD VSS rhigh w=1u l=84u $ 125 kohm, 8 uA
 XNB BLD BLEED VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ switch

@@ -1,0 +1,45 @@
+* rhorail output at a 1.19 V rail after power-good, heavy range, 10 uA
+.include ../spice/ldo.sp
+.include lib/lightdrv.sp
+
+.option trtol=1
+
+* up to 1.4 V so that power-good trips, then down to the lowest rail left after the trip dip
+vstep src 0 pwl(0 0 1u 0 1.01u 1.4 30u 1.4 35u 1.19)
+rsrc src vrect 50
+xstore vrect 0 cap_cmim w=816u l=816u
+xbias vrect 0 ib_ea ib_pg bok ibias
+xgood vrect 0 vref ib_pg bok pgood pgood
+vref vrefsrc 0 0.4
+rref vrefsrc vref 10k
+vsel selsrc 0 {vlogic}
+rsel selsrc sel 10k
+xdrive sel light vout 0 lightdrv
+xldo vrect 0 vout fb fb vref ib_ea pgood light ldo
+xload vout 0 cap_cmim w=258u l=258u
+rload vout 0 100k
+
+.control
+set num_threads=1
+save vrect vout pgood
+tran 10n 60u
+
+let output = -1e30
+let rail = -1e30
+let good = -1e30
+meas tran output avg v(vout) from=55u to=60u
+meas tran rail avg v(vrect) from=55u to=60u
+meas tran good find v(pgood) at=60u
+if output < -1e29 | rail < -1e29 | good < -1e29
+  echo "error: output, rail or power-good measure failed"
+  quit 1
+end
+if good < 0.5 * rail
+  echo "error: power-good fell at a $&rail V rail"
+  quit 1
+end
+echo "rail_v = $&rail"
+echo "vout_v = $&output"
+quit 0
+.endc
+.end

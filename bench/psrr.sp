@@ -1,0 +1,77 @@
+* rhorail rail ripple rejection, heavy range, divider-only and 200 uA load
+.include ../spice/ldo.sp
+.include lib/lightdrv.sp
+
+.option trtol=1
+.param rload=1t
+
+* ripple enters at the bench source and is read at the vrect pin
+vdd src 0 dc {vdd} ac 1
+rsrc src vrect 50
+xstore vrect 0 cap_cmim w=816u l=816u
+xbias vrect 0 ib_ea ib_pg bok ibias
+xgood vrect 0 vref ib_pg bok pgood pgood
+vref vrefsrc 0 0.4
+rref vrefsrc vref 10k
+
+* heavy range
+vsel selsrc 0 {vlogic}
+rsel selsrc sel 10k
+xdrive sel light vout 0 lightdrv
+
+xldo vrect 0 vout fb fb vref ib_ea pgood light ldo
+xload vout 0 cap_cmim w=258u l=258u
+rload vout 0 {rload}
+
+* the latches have two states at the operating point, so newton is pointed at the enabled heavy one
+.nodeset v(vout)=1 v(pgood)={vdd} v(bok)={vdd} v(light)=0 v(xldo.light_h)=0
++ v(xldo.xa)={vdd} v(xldo.xb)=0 v(xldo.ok)={vdd} v(xldo.okb)=0
+
+.control
+set num_threads=1
+compose loads values 1e12 5e3
+let index = 0
+let worst = 1e30
+let fail = 0
+
+foreach case 0 max
+  let load = loads[index]
+  alterparam rload = $&load
+  reset
+  op
+
+  let output = v(vout)
+  let lighth = v(xldo.light_h)
+  let rail = v(vrect)
+  if abs(output - 1) > 0.05
+    echo "error: case $case is out of regulation, vout = $&output"
+    let fail = 1
+  end
+  if lighth > 0.3 * rail
+    echo "error: case $case is not in the heavy range, light_h = $&lighth"
+    let fail = 1
+  end
+
+  ac dec 100 1k 10meg
+  let rejection = vdb(vrect) - vdb(vout)
+  let rej = -1e30
+  meas ac rej find rejection at=100k
+  if rej < -1e29
+    echo "error: measure rej_100k_db_$case failed"
+    quit 1
+  end
+  echo "rej_100k_db_$case = $&rej"
+  if rej < worst
+    let worst = rej
+  end
+  destroy all
+  let index = index + 1
+end
+
+if fail > 0
+  quit 1
+end
+echo "rej_100k_db = $&worst"
+quit 0
+.endc
+.end
