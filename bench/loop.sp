@@ -103,7 +103,8 @@ foreach case light_0 light_max heavy_0 heavy_max
     end
   end
 
-  ac dec 100 10 1G
+  * the light range's dominant pole sits near 1 Hz, so the sweep starts well below it
+  ac dec 100 10m 1G
   let t = -v(fb) / v(fbin)
   wrdata loop_{$case}.txt t
   destroy all
