@@ -2,7 +2,7 @@
 .include ../spice/ldo.sp
 .include lib/lightdrv.sp
 
-.option trtol=1
+.option trtol=1 chgtol=1e-15
 
 * light range requested
 vstepa srca 0 pwl(0 0 1u 0 1.01u {vdd})

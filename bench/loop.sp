@@ -2,9 +2,9 @@ loop: regulator loop gain in four load and range cases
 .include ../spice/ldo.sp
 .include lib/lightdrv.sp
 
-* the series resistance of the kit capacitors makes the rail stiff, and with the default trtol a
-* transient operating point collapses its time step
-.option trtol=1
+* the series resistance of the kit capacitors makes the rail stiff, and with the default trtol and
+* chgtol a transient operating point collapses its time step
+.option trtol=1 chgtol=1e-15
 
 .param lightrange=1 rload=1t vsg=0.47
 

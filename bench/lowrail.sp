@@ -2,7 +2,7 @@
 .include ../spice/ldo.sp
 .include lib/lightdrv.sp
 
-.option trtol=1
+.option trtol=1 chgtol=1e-15
 
 * up to 1.4 V so that power-good trips, then down to the lowest rail left after the trip dip
 vstep src 0 pwl(0 0 1u 0 1.01u 1.4 30u 1.4 35u 1.19)

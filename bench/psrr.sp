@@ -2,7 +2,7 @@
 .include ../spice/ldo.sp
 .include lib/lightdrv.sp
 
-.option trtol=1
+.option trtol=1 chgtol=1e-15
 .param rload=1t
 
 * ripple enters at the bench source and is read at the vrect pin

@@ -2,7 +2,7 @@
 .include ../spice/ldo.sp
 .include lib/lightdrv.sp
 
-.option trtol=1
+.option trtol=1 chgtol=1e-15
 
 vstep src 0 pwl(0 0 1u 0 1.01u {vdd})
 rsrc src vrect 50

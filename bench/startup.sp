@@ -3,8 +3,9 @@ startup: regulator start-up from a rail step, light range requested and not
 .include lib/lightdrv.sp
 
 * the series resistance of the kit capacitors makes the rail and the output stiff, and with the
-* default trtol the time step collapses at the power-good edge
-.option trtol=1
+* default trtol and chgtol the time step collapses at the power-good edge, at 1.4 V in some
+* mismatch samples
+.option trtol=1 chgtol=1e-15
 
 * rail step to 1.8 V whatever the corner
 vstep src 0 pwl(0 0 1u 0 1.01u 1.8)

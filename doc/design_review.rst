@@ -100,3 +100,94 @@ Findings on the first plan
      - Falling threshold at 1.10 V, dip budgeted at 110 mV, output regulating
        from a 1.19 V rail at 10 uA.
      - chain bench (lowest rail after power-good is printed), pgood bench
+
+Findings of the second review
+-----------------------------
+
+The second review read the plan and the specification only. Each case was then
+run on the shortest bench that shows it, at the typical corner unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - Heavy range, no load, LIGHT raised in regulation. The PMOS loads drop
+       to the light current at once while the NMOS sinks keep the heavy
+       current until their mirror gate discharges, so the pass gate is pulled
+       down and VOUT slews towards 1.4 V. No bench changed LIGHT while the
+       output regulated, and no wait was stated between LIGHT falling and a
+       load above 20 uA.
+     - blocks the light range in use
+     - Held: the first core kicked VOUT to 1.30 V, because Cc delayed the
+       output-side folding node by about 150 ns. Matching capacitance on the
+       mirror-side folding node makes both sides change together. Loads above
+       20 uA may be applied 1 us after LIGHT falls.
+     - range_toggle bench at 1.4 and 3.0 V, every corner: own rows
+       toggle_to_light and toggle_to_heavy (40 mV at most) and
+       toggle_heavy_load (a 150 uA step 1 us after LIGHT falls, 120 mV at
+       most)
+   * - DR12
+     - Slow process, 0 C, VRECT 3.0 V, LIGHT high at 0.96 V. A level shifter
+       with little overdrive stays heavy, and the heavy amplifier passes
+       every light output and margin row, so only the idle current at
+       typical would show it.
+     - false pass of light rows
+     - The shifter pulls down with LV NMOS devices shielded by HV cascodes
+       gated from VOUT, against a weak PMOS latch. At slow, 0 C and 3.0 V it
+       switches in about 12 ns (scratch run of the regulator alone).
+     - loop and ldo_dc stop with an error unless LIGHT_H and the tail current
+       match the selected range in every case
+   * - DR13
+     - A drawn core with an N+ area 25 um from its nearest substrate tie, or
+       a wide Metal2 strap 0.21 um from its neighbour over 5 um. If the kit's
+       deck omits or only partly checks these rules, DRC reports zero errors.
+     - risk once the core is drawn
+     - A project script measures LU.b and the wide-metal spacings on the
+       drawn core, besides the kit's deck, and fails CI on a violation.
+     - open: the core is not drawn yet, so the script is not built
+       (rule_script in signoff/pending)
+   * - DR14
+     - Fast process at 70 C and 1.4 V. At 200 uA the pass device has 0.39 V
+       across it while the bias is 1.4 times nominal, and only ldo_dc ran
+       this state.
+     - risk of an unseen margin or rejection miss
+     - Fast and hot at 1.4 V joins the crossing runs, for every block's
+       shortest bench and for loop, psrr and droop.
+     - CROSSING_RESULT
+
+Findings while the first circuit was built
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR15
+     - Light range loop gain. The dominant pole sits near 1 Hz, so a sweep
+       from 10 Hz starts at -85 degrees, within a few degrees of the
+       extractor's 90-degree inversion limit, and a corner with more gain
+       would be refused as an inverted loop.
+     - blocks the light margin rows at corners
+     - The loop sweep starts at 10 mHz, where the phase is within 1 degree
+       of 0.
+     - loop bench
+   * - DR16
+     - Whole chain from a preset rail. With the rail forced at the operating
+       point, Newton fails and ngspice falls back to a transient operating
+       point that drains the storage to 0.47 V, so power-good tripped only
+       after 13.5 us and VOUT had not settled.
+     - false reading of the chain row
+     - The chain starts with no operating point, from the preset storage
+       and taps with every other node at 0.
+     - chain bench (power-good now trips at 4.1 us)

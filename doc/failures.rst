@@ -50,8 +50,57 @@ Measure window past the end of the transient
    benches now check the last time point and stop with an error if the
    transient ended early.
 
+Regulator (ldo_core, ldo)
+-------------------------
+
+Start-up overshoot to 1.8 V
+   With the whole bias gated by EN, the sinks pulled the pass gate down
+   before the mirror was up. The bias now stays on while the regulator is
+   disabled, and EN gates only the tail, the heavy legs and the gate pull-up,
+   so the output ramp is set by the tail current into Cc.
+
+Start-up stuck at 1.76 V with 200 uA
+   The node on which the parked Cc plate sat also biased the PMOS cascodes,
+   so the output ramp starved them. That bias now has its own leg.
+
+Range change kicked VOUT to 1.30 V
+   Going from heavy to light, Cc made the output-side folding node settle
+   about 150 ns late, so its cascode kept the heavy current while the mirror
+   side dropped at once. Matching capacitance on the mirror-side folding
+   node makes both sides change together.
+
+Loop operating point not found
+   Newton failed and the fallback held FBIN at the injection source's DC
+   through 1 F, which left VOUT at the rail. The loop bench now starts each
+   case from nodesets near regulation, runs the four cases one at a time,
+   uses resistive loads, refers the injection source to FB, and stops with
+   an error when the operating point is out of regulation. At the slow and
+   fast corners the operating point is still not found within the bench's
+   8 minutes, which is open.
+
+Time step collapse at the power-good edge
+   The series resistance inside the kit's MIM capacitors makes the rail and
+   the output stiff, and with the default trtol the time step collapsed. The
+   regulator benches set trtol to 1.
+
 Benches
 -------
+
+Storage drained before the chain started
+   With the rail forced by ``.ic``, the operating point failed and ngspice
+   fell back to a transient operating point, which ignored the preset and
+   left the storage at 0.47 V. The chain bench now skips the operating point
+   and presets the storage, the rectifier taps and the inner plates of their
+   kit capacitors, with every other node at 0.
+
+Chain and cold start too slow
+   At reltol 1e-4 and 34 ps steps the 25 us chain needed close to an hour.
+   The chain now runs 15 us (power-good trips near 4 us and the output
+   settles by 9 us) at reltol 1e-3 and 50 ps steps, in about 13 minutes.
+
+Loop sweep starting too close to the inversion limit
+   The light range's dominant pole near 1 Hz put the phase at -85 degrees at
+   10 Hz, 5 degrees from the extractor's limit. The sweep starts at 10 mHz.
 
 Parameter expression with pi
    ngspice stopped on ``pi`` inside a ``.param`` expression of the match.

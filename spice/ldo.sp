@@ -8,6 +8,7 @@ XRD2 D1 D2 VSS rhigh w=2u l=352u
 XRD3 D2 FB VSS rhigh w=2u l=352u
 XRD4 FB D4 VSS rhigh w=2u l=352u
 XRD5 D4 VSS VSS rhigh w=2u l=352u
+XWFB FB VSS cap_cmim w=2.6u l=2.6u $ estimated wire load, 10 fF
 XCFF VOUT FB cap_cmim w=7u l=7u $ cancels the divider pole on the input pair gate
 
 * output-good detector, trips near 0.9 V

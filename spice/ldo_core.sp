@@ -84,6 +84,12 @@ XNCP CX HEAVY_H VFX VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ switch
 XNCY CY LIGHT_H FL VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ switch
 XNCQ CY HEAVY_H VFX VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ switch
 
+* estimated wire loads
+XWG GATE VSS cap_cmim w=3.6u l=3.6u $ 20 fF, gate route along the pass array
+XWR FR VSS cap_cmim w=2.6u l=2.6u $ 10 fF
+XWL FL VSS cap_cmim w=2.6u l=2.6u $ 10 fF
+XWF FBIN VSS cap_cmim w=2.6u l=2.6u $ 10 fF
+
 * pass device
 XPP VOUT GATE VRECT VRECT sg13_hv_pmos w=100u l=0.4u ng=10 $ 200 uA at vsd 0.2 V
 
