@@ -29,6 +29,9 @@ rload vout 0 {rload}
 
 .control
 set num_threads=1
+* where newton fails the transient operating point takes over; its default 10 us can leave the loop
+* unsettled at the slow corner, so it runs for 200 us
+optran 1 1 1 1u 200u 0
 compose loads values 1e12 5e3
 let index = 0
 let worst = 1e30

@@ -159,7 +159,13 @@ run on the shortest bench that shows it, at the typical corner unless stated.
      - risk of an unseen margin or rejection miss
      - Fast and hot at 1.4 V joins the crossing runs, for every block's
        shortest bench and for loop, psrr and droop.
-     - CROSSING_RESULT
+     - Own rows psrr_100k_low_rail, droop_low_rail and the eight
+       pm_low_rail and gm_low_rail rows run loop, psrr and droop at a 1.4 V
+       rail at every corner, so the fast corner gives fast, 70 C and 1.4 V.
+       Scratch runs there on the schematic met all: phase margins 73.7 to
+       88.3 degrees, gain margins 19.5 to 28.9 dB, rejection 48.2 dB, droop
+       33.6 mV. The block benches are not yet run at the crossings
+       (crossings in signoff/pending).
 
 Findings while the first circuit was built
 ------------------------------------------
@@ -191,3 +197,14 @@ Findings while the first circuit was built
      - The chain starts with no operating point, from the preset storage
        and taps with every other node at 0.
      - chain bench (power-good now trips at 4.1 us)
+   * - DR17
+     - Loop bench at the slow and fast corners. Newton missed the open
+       loop's state and the transient operating point could not settle it
+       through the break, so the margin rows had no value there; and with
+       the test source referred to FB, FB carried the real input pair's gate
+       as well as its copy, which moved the gain margins by up to 9 dB.
+     - no margin figure outside tt, and wrong gain margins at tt
+     - Each case finds its state with the break shorted, then starts the
+       open loop from it; the test source is referred to ground; the
+       transient operating point runs 200 us.
+     - loop bench, all margin rows at every corner

@@ -73,10 +73,36 @@ Loop operating point not found
    Newton failed and the fallback held FBIN at the injection source's DC
    through 1 F, which left VOUT at the rail. The loop bench now starts each
    case from nodesets near regulation, runs the four cases one at a time,
-   uses resistive loads, refers the injection source to FB, and stops with
-   an error when the operating point is out of regulation. At the slow and
-   fast corners the operating point is still not found within the bench's
-   8 minutes, which is open.
+   uses resistive loads, and stops with an error when the operating point is
+   out of regulation.
+
+Loop operating point still not found at the slow and fast corners
+   Newton fails on the closed loop at the slow corner, and the transient
+   operating point cannot settle a loop that is open at the break, so the
+   bench ran out of its time at slow and failed at fast (heavy range,
+   divider-only load). Each case now first finds its state with the break
+   shorted by a resistor (a 1 nH short rang with the gate near 17 GHz and
+   stalled the transient), then starts the open loop from that state through
+   nodesets. Scratch runs of the loop bench on the schematic (``signoff sim
+   ... loop``): all four cases at tt, slow, fast, and fast at 1.4 V, 8 to 31
+   seconds each.
+
+Transient operating point left unsettled at the slow corner
+   ngspice's transient operating point runs 10 us by default. At the slow
+   corner the closed light-range loop was still moving after it: VOUT 0.967
+   V and pass gate 1.07 V, against 1.000 V and 0.83 V after 200 us (scratch
+   run of the loop deck, light range, divider-only load). The loop,
+   rejection and noise benches run it for 200 us.
+
+Loop gain read with the input pair's gate on FB
+   The injection source was referred to FB so that the 1 F kept FBIN on FB
+   in a transient operating point. The real input pair's gate current was
+   then drawn from FB as well, so FB carried twice the gate capacitance.
+   The gain margins at tt read 20.9, 18.9, 28.8 and 17.5 dB (light
+   divider-only, light 20 uA, heavy divider-only, heavy 200 uA) and now read
+   20.2, 28.0, 24.2 and 25.3 dB, with the source referred to ground. A
+   scratch run at tt with a different break (100 MOhm and a test current
+   into FBIN) agreed within 0.24 dB and 0.17 degrees.
 
 Time step collapse at the power-good edge
    The series resistance inside the kit's MIM capacitors makes the rail and
