@@ -69,7 +69,7 @@ Findings on the first plan
      - likely misses the chain at corners
      - Beta multiplier on rppd, bleeder connected only after start-up, chain
        load of 10 uA.
-     - chain bench (typical met, corners pending), iq bench at typical
+     - chain bench (met at typical and at every corner), iq bench at typical
    * - DR7
      - Start-up at the slow corner with LIGHT high. The light range slews
        VOUT at about 65 mV/us, so 0.95 V takes 21 us. A level shifter whose
