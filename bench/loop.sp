@@ -251,6 +251,8 @@ foreach case light_0 light_max heavy_0 heavy_max
   alterparam closed = 0
   alterparam found = 1
   reset
+  * the ac analysis repeats this operating point from the same nodesets; it is run here so that the
+  * state the sweep is taken at can be checked
   op
 
   * range check, a case stuck in heavy would pass every light row

@@ -161,8 +161,9 @@ run on the shortest bench that shows it, at the typical corner unless stated.
        shortest bench and for loop, psrr and droop.
      - Own rows psrr_100k_low_rail, droop_low_rail and the eight
        pm_low_rail and gm_low_rail rows run loop, psrr and droop at a 1.4 V
-       rail at every corner, so the fast corner gives fast, 70 C and 1.4 V.
-       Scratch runs there on the schematic met all: phase margins 73.7 to
+       rail at tt and fast (the slow corner is at 1.4 V already), so the
+       fast corner gives fast, 70 C and 1.4 V. The whole signoff run on the
+       schematic met all there: phase margins 73.7 to
        88.3 degrees, gain margins 19.5 to 28.9 dB, rejection 48.2 dB, droop
        33.6 mV. The block benches are not yet run at the crossings
        (crossings in signoff/pending).

@@ -82,7 +82,10 @@ rail_40u is read as the rail where the storage's charge rate at 40 uA falls to
 zero, on the line through two short runs from 1.40 and 1.60 V presets (design
 review DR4). Both slopes are positive, so the rail lies above 1.6 V; the line
 is extrapolated far past the presets, so its value reads well above the real
-rail, which held-output scratch runs put near 2.8 V at tt.
+rail. A scratch run of the same rect deck at tt with presets of 2.60 and 3.00 V,
+which bracket the rail (slopes +11.6 and -12.1 kV/s), puts it at 2.80 V
+(schematic). The presets stay near the 1.4 V limit, where the judgement of the
+row has to be sharp.
 
 The cold start from an empty rail at tt (`make coldstart`, runs/coldstart.txt,
 schematic): power-good at 19.9 us, VOUT at 0.95 V at 21.6 us, lowest VRECT
