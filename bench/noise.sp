@@ -1,6 +1,7 @@
 * rhorail output noise from 1 kHz to 10 MHz, heavy range, estimate from .noise
 .include ../spice/ldo.sp
 .include lib/lightdrv.sp
+.include lib/core_nodeset.sp
 
 .option trtol=1 chgtol=1e-15
 .param rload=1t

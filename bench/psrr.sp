@@ -1,6 +1,7 @@
 * rhorail rail ripple rejection, heavy range, divider-only and 200 uA load
 .include ../spice/ldo.sp
 .include lib/lightdrv.sp
+.include lib/core_nodeset.sp
 
 .option trtol=1 chgtol=1e-15
 .param rload=1t

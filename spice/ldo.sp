@@ -9,7 +9,7 @@ XRD3 D2 FB VSS rhigh w=2u l=352u
 XRD4 FB D4 VSS rhigh w=2u l=352u
 XRD5 D4 VSS VSS rhigh w=2u l=352u
 XWFB FB VSS cap_cmim w=2.6u l=2.6u $ estimated wire load, 10 fF
-XCFF VOUT FB cap_cmim w=7u l=7u $ cancels the divider pole on the input pair gate
+XCFF VOUT FB cap_cmim w=14u l=14u $ 0.3 pF, phase lead near the heavy crossover at divider-only load
 
 * output-good detector, trips near 0.9 V
 XPCT CT IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=2u ng=1 $ 50 nA

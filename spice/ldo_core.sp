@@ -36,31 +36,42 @@ XRHR SHR WHR VSS rppd w=3u l=454u $ same drop at six times the current
 XNWR WHR HEAVY_H VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ switch
 
 * folding cascodes
-XNCL DL VBNC FL VSS sg13_hv_nmos w=4u l=1u ng=1 $ gm sets the local loop damping
-XNCR GATE VBNC FR VSS sg13_hv_nmos w=4u l=1u ng=1 $ gm sets the local loop damping
+XNCL DL VBNC FL VSS sg13_hv_nmos w=12u l=1u ng=2 $ gm sets the local loop damping
+XNCR GATE VBNC FR VSS sg13_hv_nmos w=12u l=1u ng=2 $ gm sets the local loop damping
 
-* cascode loads, the left side is the mirror input
+* cascode loads, the left side is the mirror input. thin-oxide loads keep the mirror branch under a
+* 1.4 V rail; their gate sits one diode drop below the rail, so no terminal pair can see more than that.
 XRPL VRECT PSL VSS rppd w=0.5u l=59u $ 30 kohm, 0.1 V at heavy
-XPLL PCL DL PSL VRECT sg13_hv_pmos w=20u l=1u ng=2 $ wide for headroom at 1.19 V
-XPCL DL VBP PCL VRECT sg13_hv_pmos w=10u l=1u ng=1 $ low vsg, keeps the gate swing near the rail
+XPLL PCL DL PSL VRECT sg13_lv_pmos w=16u l=2u ng=2 $ weak inversion, 32 um2 for offset
+XPCL DL VBP PCL PCL sg13_hv_pmos w=20u l=0.5u ng=2 $ own well, no body effect on the 1.4 V stack
 XRPR VRECT PSR VSS rppd w=0.5u l=59u $ 30 kohm
-XPLR PCR DL PSR VRECT sg13_hv_pmos w=20u l=1u ng=2 $ wide for headroom at 1.19 V
-XPCR GATE VBP PCR VRECT sg13_hv_pmos w=10u l=1u ng=1 $ low vsg, keeps the gate swing near the rail
+XPLR PCR DL PSR VRECT sg13_lv_pmos w=16u l=2u ng=2 $ weak inversion, 32 um2 for offset
+XPCR GATE VBP PCR PCR sg13_hv_pmos w=20u l=0.5u ng=2 $ own well, no body effect on the 1.4 V stack
 
-* sink and cascode bias, a quarter of a light leg
-XPRS VBNC IB_EA VRECT VRECT sg13_hv_pmos w=1.6u l=2u ng=1 $ 0.16 uA
-XNRC VBNC VBNC VBNS VSS sg13_hv_nmos w=0.5u l=1u ng=1 $ denser than the cascodes, so the folding nodes sit below vbns
+* sink bias, a quarter of a light leg
+XPNS VBNS IB_EA VRECT VRECT sg13_hv_pmos w=1.6u l=2u ng=1 $ 0.16 uA
 XNRS VBNS VBNS SRS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ quarter leg
 XRRS SRS VSS VSS rppd w=0.5u l=1816u $ four times the leg resistor
 
-* load cascode bias, a quarter leg
-XPBP VBP VBP VRECT VRECT sg13_hv_pmos w=0.5u l=10u ng=1 $ narrow, leaves the loads out of triode
-XNBC VBP VBNC SBC VSS sg13_hv_nmos w=1u l=1u ng=1 $ shields the thin oxide
-XNBS SBC VBNS SBS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ quarter leg
-XRBS SBS VSS VSS rppd w=0.5u l=1816u $ four times the leg resistor
+* folding cascode bias, the diode source sits where the folding nodes should
+XPRS VBNC IB_EA VRECT VRECT sg13_hv_pmos w=1.6u l=2u ng=1 $ 0.16 uA
+XNRC VBNC VBNC SRC VSS sg13_hv_nmos w=0.5u l=8u ng=1 $ eight times the heavy cascode density
+XRRC SRC VSS VSS rppd w=0.5u l=3800u $ 2 mohm
+
+* load cascode bias, an eighth-scale replica of the mirror branch whose current follows the range.
+* both diodes are ten times less dense than the devices they copy, so the mirror-side cascode keeps
+* about 0.15 V in either range and the loads keep the rest.
+XPRH VBH IB_EA VRECT VRECT sg13_hv_pmos w=1u l=2u ng=1 $ 0.1 uA
+XNBM VBH VBH VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ grounded master for the vbp sinks
+XRBP VRECT PBR VSS rppd w=0.5u l=472u $ eight times the load degeneration
+XPBL PBL PBL PBR VRECT sg13_lv_pmos w=20u l=2u ng=2 $ copies xpll at a tenth of its density
+XPBP VBP VBP PBL PBL sg13_hv_pmos w=25u l=0.5u ng=2 $ copies xpcl at a tenth of its density, own well
+XNBS VBP VBH VSS VSS sg13_hv_nmos w=0.6u l=4u ng=1 $ 0.06 uA, an eighth of a light branch
+XNBH VBP VBH WBH VSS sg13_hv_nmos w=3.8u l=4u ng=1 $ 0.38 uA more at heavy
+XNBW WBH HEAVY_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ switch
 
 * replica folding node for the parked plate, heavy only
-XNXC VRECT VBNC VFX VSS sg13_hv_nmos w=4u l=1u ng=1 $ copy of a cascode
+XNXC VRECT VBNC VFX VSS sg13_hv_nmos w=12u l=1u ng=2 $ copy of a cascode
 XNXS VFX VBNS SXS VSS sg13_lv_nmos w=2u l=4u ng=1 $ copy of a light leg
 XRXS SXS WXS VSS rppd w=0.5u l=454u $ same as a light leg
 XNXW WXS HEAVY_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ switch
@@ -84,6 +95,18 @@ XNCP CX HEAVY_H VFX VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ switch
 XNCY CY LIGHT_H FL VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ switch
 XNCQ CY HEAVY_H VFX VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ switch
 
+* local loop damping. above a few hundred khz the gate sees the resistors instead of its own
+* capacitance, which turns the double integration of the Cc, cascode, gate and output loop into a
+* single one. the heavy range needs about a quarter of the light range's resistance, so its branch
+* is added by a switch at the rail end, where the switch is fully on at any rail. the capacitors'
+* bottom plates face the rail and the switch.
+XRD GATE GD VSS rppd w=0.5u l=288u $ 150 kohm
+XCD1 GD VRECT cap_cmim w=21u l=21u $ 1.35 pF with xcd2, more slows the main loop at divider-only load
+XCD2 GD VRECT cap_cmim w=21u l=21u
+XRH GATE GH VSS rppd w=0.5u l=77u $ 40 kohm
+XCH GH NH cap_cmim w=18u l=18u $ 0.5 pF
+XPSW NH LIGHT_H VRECT VRECT sg13_hv_pmos w=4u l=0.4u ng=1 $ switch, on in the heavy range
+
 * estimated wire loads
 XWG GATE VSS cap_cmim w=3.6u l=3.6u $ 20 fF, gate route along the pass array
 XWR FR VSS cap_cmim w=2.6u l=2.6u $ 10 fF
@@ -91,6 +114,6 @@ XWL FL VSS cap_cmim w=2.6u l=2.6u $ 10 fF
 XWF FBIN VSS cap_cmim w=2.6u l=2.6u $ 10 fF
 
 * pass device
-XPP VOUT GATE VRECT VRECT sg13_hv_pmos w=100u l=0.4u ng=10 $ 200 uA at vsd 0.2 V
+XPP VOUT GATE VRECT VRECT sg13_hv_pmos w=200u l=0.4u ng=20 $ 200 uA at ss and 0 C leaves the gate high enough for the cascode
 
 .ends
