@@ -17,7 +17,9 @@ XPT1 TAILM IB_EA VRECT VRECT sg13_hv_pmos w=3u l=2u ng=1 $ 1.5 units
 XPT2 TAILH IB_EA VRECT VRECT sg13_hv_pmos w=17u l=2u ng=1 $ 8.5 units
 XPTS TAILM LIGHT_H TAILH VRECT sg13_hv_pmos w=2u l=0.4u ng=1 $ switch
 XPTE TAILE ENB TAILM VRECT sg13_hv_pmos w=2u l=0.4u ng=1 $ switch
-XRT TAILE TAIL VSS rppd w=0.5u l=40u $ 20 kohm sense, read by the benches
+* the benches read the tail current across this resistor, since a net voltage still reads on the
+* extracted core where device probes are renumbered. it costs 40 mV of tail headroom at heavy.
+XRT TAILE TAIL VSS rppd w=0.5u l=40u $ 20 kohm
 
 * input pair
 XPR FR VREF TAIL TAIL sg13_lv_pmos w=8u l=2u ng=2 $ weak inversion, 16 um2 for offset
