@@ -3,76 +3,111 @@ import math
 import pytest
 
 from rhorail import rectrail
-from rhorail.rectrail import RailError
+from rhorail.rectrail import Point, RailError
 
 
-def test_rail_between_presets():
-    # slope falls 40 mV/us per 100 mV, zero at 1.5 V
-    assert rectrail.zero_slope(1.4, 40e3, 1.6, -40e3) == pytest.approx(1.5, abs=1e-12)
+def point(mean, slope):
+    return Point(mean, mean, slope)
 
 
-def test_rail_below_both_presets():
-    # a weak rectifier loses charge from both presets; the line is extrapolated
-    assert rectrail.zero_slope(1.4, -20e3, 1.6, -60e3) == pytest.approx(1.3, abs=1e-12)
+def test_rail_between_unequal_slopes():
+    # zero three quarters of the way up: 2.80 + 0.04 * 6 / 8
+    low, high = point(2.80, 6e3), point(2.84, -2e3)
+    assert rectrail.rail([low, high]) == pytest.approx(2.83, abs=1e-9)
+    assert rectrail.rail([high, low]) == pytest.approx(2.83, abs=1e-9)
 
 
-def test_rail_above_both_presets():
-    assert rectrail.zero_slope(1.4, 60e3, 1.6, 20e3) == pytest.approx(1.7, abs=1e-12)
+def test_bracket_picks_the_sign_change():
+    points = [point(1.4, 9e4), point(3.0, -1.2e4), point(2.2, 4e4), point(3.8, -6e4)]
+    assert rectrail.bracket(points) == (point(2.2, 4e4), point(3.0, -1.2e4))
+    assert rectrail.bracket(points[::-1]) == (point(2.2, 4e4), point(3.0, -1.2e4))
 
 
-def test_presets_swapped_fail():
-    with pytest.raises(RailError, match="not above"):
-        rectrail.zero_slope(1.6, -40e3, 1.4, 40e3)
+def test_wide_bracket_is_not_a_rail():
+    with pytest.raises(RailError, match="within 50 mV"):
+        rectrail.rail([point(2.2, 4e4), point(3.0, -1.2e4)])
+
+
+@pytest.mark.parametrize("slopes, side", [((3e4, 1e4), "above"), ((-1e4, -3e4), "below")])
+def test_no_bracket_fails(slopes, side):
+    with pytest.raises(RailError, match=f"no bracket: the rail lies {side}"):
+        rectrail.rail([point(1.4, slopes[0]), point(1.6, slopes[1])])
 
 
 def test_slope_rising_with_voltage_fails():
     with pytest.raises(RailError, match="does not fall"):
-        rectrail.zero_slope(1.4, -40e3, 1.6, 40e3)
+        rectrail.bracket([point(1.4, -4e4), point(1.6, 4e4)])
+
+
+def test_next_presets_take_the_two_flattest_points():
+    # both flattest points lie below the rail, so the line through them is extended to 2.87
+    points = [point(2.2, 4e4), point(2.75, 9e3), point(2.79, 6e3), point(3.0, -1.2e4)]
+    for order in (points, points[::-1]):
+        low, high = rectrail.next_presets(order)
+        assert low == pytest.approx(2.85, abs=1e-9)
+        assert high == pytest.approx(2.89, abs=1e-9)
+
+
+def test_next_presets_stay_inside_the_bracket():
+    points = [point(2.2, 4e4), point(2.79, 6e3), point(2.80, 5.99e3), point(2.9, -1e3)]
+    low, high = rectrail.next_presets(points)
+    assert low > 2.80 and high < 2.9
+
+
+def test_next_presets_stop_at_a_narrow_bracket():
+    assert rectrail.next_presets([point(2.80, 6e3), point(2.84, -2e3)]) == []
+
+
+def rectifier(rail, per_volt=8e4, bend=-6e4):
+    """Slope of a curved rectifier, zero at rail."""
+    def simulate(number, presets):
+        found = []
+        for preset in presets:
+            offset = preset - rail
+            found.append(Point(preset, preset, -per_volt * offset + bend * offset * abs(offset)))
+        return found
+    return simulate
+
+
+@pytest.mark.parametrize("rail", [1.47, 2.58, 2.82, 2.97, 3.42])
+def test_search_finds_a_curved_rail(rail):
+    value, points = rectrail.search(rectifier(rail))
+    assert value == pytest.approx(rail, abs=1e-3)
+    assert len(points) <= 8
+
+
+def test_search_without_bracket_fails():
+    with pytest.raises(RailError, match="above the highest"):
+        rectrail.search(rectifier(4.5))
+
+
+def test_search_out_of_passes_fails():
+    with pytest.raises(RailError, match="within 50 mV"):
+        rectrail.search(rectifier(2.82), passes=1)
+
+
+def log(number):
+    return "".join(f"preset_{k} = {1.4 + k / 10}\nmean_{k} = {1.41 + k / 10}\nslope_{k} = {-1e4 * k}\n"
+                   for k in range(1, number + 1))
+
+
+def test_read_points():
+    points = rectrail.read_points("Circuit: rect\n" + log(2), 2)
+    assert points == [pytest.approx(Point(1.5, 1.51, -1e4)), pytest.approx(Point(1.6, 1.61, -2e4))]
+
+
+def test_read_points_missing_fails():
+    with pytest.raises(RailError, match="missing preset_3"):
+        rectrail.read_points(log(2), 3)
+
+
+@pytest.mark.parametrize("value, message", [("5,5e4", "not a number"), ("nan", "not finite")])
+def test_read_points_garbled_fails(value, message):
+    with pytest.raises(RailError, match=message):
+        rectrail.read_points(log(2).replace("slope_2 = -20000.0", f"slope_2 = {value}"), 2)
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf])
-def test_non_finite_fails(value):
+def test_non_finite_point_fails(value):
     with pytest.raises(RailError, match="non-finite"):
-        rectrail.zero_slope(1.4, value, 1.6, -40e3)
-
-
-def log(tmp_path, text):
-    path = tmp_path / "run.log"
-    path.write_text(text)
-    return tmp_path
-
-
-def test_command_reads_run_log(tmp_path, capsys):
-    folder = log(tmp_path, "Circuit: rect\nmean_lo_v = 1.45\nslope_lo_vps = 3.0e4\n"
-                           "mean_hi_v = 1.62\nslope_hi_vps = -5.5e4\n")
-    assert rectrail.main(["rectrail", str(folder)]) == 0
-    out = capsys.readouterr().out
-    assert "vrect_40u = 1.51000" in out
-
-
-def test_command_missing_figure_fails(tmp_path, capsys):
-    folder = log(tmp_path, "mean_lo_v = 1.45\nslope_lo_vps = 3.0e4\nmean_hi_v = 1.62\n")
-    assert rectrail.main(["rectrail", str(folder)]) == 1
-    out = capsys.readouterr().out
-    assert "slope_hi_vps" in out and "vrect_40u" not in out
-
-
-def test_command_garbled_figure_fails(tmp_path, capsys):
-    folder = log(tmp_path, "mean_lo_v = 1.45\nslope_lo_vps = 3.0e4\n"
-                           "mean_hi_v = 1.62\nslope_hi_vps = 5,5e4\n")
-    assert rectrail.main(["rectrail", str(folder)]) == 1
-    assert "vrect_40u" not in capsys.readouterr().out
-
-
-def test_command_missing_log_fails(tmp_path, capsys):
-    assert rectrail.main(["rectrail", str(tmp_path)]) == 1
-    assert "run.log" in capsys.readouterr().out
-
-
-def test_command_notes_an_extrapolated_rail(tmp_path, capsys):
-    folder = log(tmp_path, "mean_lo_v = 1.45\nslope_lo_vps = 3.4e4\n"
-                           "mean_hi_v = 1.65\nslope_hi_vps = 3.3e4\n")
-    assert rectrail.main(["rectrail", str(folder)]) == 0
-    out = capsys.readouterr().out
-    assert "vrect_40u = 8.25000" in out
-    assert "above both presets" in out
+        rectrail.rail([point(2.80, value), point(2.84, -2e3)])

@@ -1,74 +1,113 @@
-"""Steady-state rail of the rectifier from two preset transients.
+"""Steady-state rail of the rectifier, bracketed by transients from preset storage voltages."""
 
-The rect bench starts the storage at two presets and prints, for each, the mean
-voltage and mean slope over the last microsecond.  Near steady state the slope
-is linear in the rail, so the rail settles where the line through both points
-reaches zero slope.
-"""
-
+import collections
 import math
-import os
 import re
-import sys
 
-FIGURES = ("mean_lo_v", "slope_lo_vps", "mean_hi_v", "slope_hi_vps")
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+WINDOW_V = 0.05
+STEP_V = 0.02
+FIRST_PRESETS_V = (1.4, 2.2, 3.0, 3.8)
+PASSES = 4
+QUANTITIES = ("preset", "mean", "slope")
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+Point = collections.namedtuple("Point", "preset_v mean_v slope_vps")
 
 
 class RailError(Exception):
     pass
 
 
-def read_figures(path, names=FIGURES):
-    if not os.path.isfile(path):
-        raise RailError(f"{path}: no such file")
+def read_points(text, count):
     found = {}
-    with open(path, errors="replace") as handle:
-        for line in handle:
-            match = LINE.match(line)
-            if match and match.group(1) in names:
-                try:
-                    found[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise RailError(f"{path}: {match.group(1)} is not a number: {match.group(2)!r}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise RailError(f"{path}: missing {', '.join(missing)}")
-    return found
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    points = []
+    for index in range(1, count + 1):
+        fields = []
+        for quantity in QUANTITIES:
+            name = f"{quantity}_{index}"
+            if name not in found:
+                raise RailError(f"missing {name}")
+            try:
+                value = float(found[name])
+            except ValueError:
+                raise RailError(f"{name} is not a number: {found[name]!r}") from None
+            if not math.isfinite(value):
+                raise RailError(f"{name} is not finite")
+            fields.append(value)
+        points.append(Point(*fields))
+    return points
 
 
-def zero_slope(v_lo, slope_lo, v_hi, slope_hi):
-    values = (v_lo, slope_lo, v_hi, slope_hi)
-    if not all(math.isfinite(value) for value in values):
-        raise RailError("non-finite mean or slope")
-    if v_hi <= v_lo:
-        raise RailError(f"the high preset settled at {v_hi:g} V, not above the low one at {v_lo:g} V")
-    if slope_hi >= slope_lo:
+def ordered(points):
+    if not all(math.isfinite(value) for point in points for value in point):
+        raise RailError("non-finite preset, mean or slope")
+    points = sorted(points, key=lambda point: point.mean_v)
+    if len(points) < 2:
+        raise RailError("fewer than two presets")
+    for low, high in zip(points, points[1:]):
+        if high.mean_v == low.mean_v or high.slope_vps >= low.slope_vps:
+            raise RailError(
+                f"slope does not fall with voltage ({low.slope_vps:g} V/s at {low.mean_v:.4f} V, "
+                f"{high.slope_vps:g} V/s at {high.mean_v:.4f} V)")
+    return points
+
+
+def bracket(points):
+    """The neighbouring presets between which the slope changes sign, lower first."""
+    points = ordered(points)
+    if points[0].slope_vps <= 0:
+        raise RailError(f"no bracket: the rail lies below the lowest preset, {points[0].mean_v:.4f} V")
+    if points[-1].slope_vps >= 0:
+        raise RailError(f"no bracket: the rail lies above the highest preset, {points[-1].mean_v:.4f} V")
+    for low, high in zip(points, points[1:]):
+        if low.slope_vps > 0 > high.slope_vps:
+            return low, high
+    raise RailError("no bracket: a preset sits exactly at zero slope")
+
+
+def zero_of_line(first, second):
+    return first.mean_v - first.slope_vps * (second.mean_v - first.mean_v) / (second.slope_vps - first.slope_vps)
+
+
+def rail(points, window=WINDOW_V):
+    low, high = bracket(points)
+    if high.mean_v - low.mean_v > window:
         raise RailError(
-            f"slope does not fall with voltage ({slope_lo:g} V/s at {v_lo:g} V, "
-            f"{slope_hi:g} V/s at {v_hi:g} V)")
-    return v_lo - slope_lo * (v_hi - v_lo) / (slope_hi - slope_lo)
+            f"no bracket within {window * 1e3:g} mV: the narrowest runs from {low.mean_v:.4f} "
+            f"to {high.mean_v:.4f} V")
+    return zero_of_line(low, high)
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "run.log")
-    try:
-        figures = read_figures(path)
-        rail = zero_slope(*(figures[name] for name in FIGURES))
-    except RailError as error:
-        print(f"error: {error}", file=sys.stderr)
-        print(f"error: {error}")
-        return 1
-    print(f"vrect_40u = {rail:.5f}")
-    low, high = figures["mean_lo_v"], figures["mean_hi_v"]
-    if not low <= rail <= high:
-        # far from the presets the straight line says only on which side the rail lies
-        side = "above" if rail > high else "below"
-        print(f"note: the rail lies {side} both presets, so vrect_40u is extrapolated "
-              f"{min(abs(rail - low), abs(rail - high)):.3f} V beyond them")
-    return 0
+def next_presets(points, window=WINDOW_V, step=STEP_V):
+    """Two presets about the best guess of the rail, or none once the bracket is narrow enough."""
+    low, high = bracket(points)
+    if high.mean_v - low.mean_v <= window:
+        return []
+
+    # the two flattest points give the best line, even where both lie on one side
+    first, second = sorted(points, key=lambda point: abs(point.slope_vps))[:2]
+    guess = zero_of_line(first, second)
+
+    # new presets stay clear of the old ones, at least a tenth of a step inside the bracket
+    bottom, top = low.mean_v + 1.1 * step, high.mean_v - 1.1 * step
+    guess = min(max(guess, bottom), top) if bottom < top else 0.5 * (low.mean_v + high.mean_v)
+    return [guess - step, guess + step]
 
 
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+def search(simulate, first=FIRST_PRESETS_V, passes=PASSES):
+    """simulate(number, presets) returns a Point for each preset. Returns the rail and every point."""
+    points = []
+    presets = list(first)
+    for number in range(1, passes + 1):
+        found = simulate(number, presets)
+        if len(found) != len(presets):
+            raise RailError(f"pass {number} gave {len(found)} points for {len(presets)} presets")
+        points += found
+        presets = next_presets(points)
+        if not presets:
+            break
+    return rail(points), points
