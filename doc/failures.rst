@@ -8,9 +8,11 @@ Reference (ibias)
 -----------------
 
 Core current 142 nA instead of 200 nA
-   The NMOS pair of the beta multiplier sits in moderate inversion, so the
-   8:1 pair gives about 50 mV of gate-source difference instead of the 70 mV
-   of weak inversion. The rppd segments were shortened to 64 um.
+   The degeneration was sized for an 8:1 NMOS pair, but the pair is 4:1,
+   because the kit's w is the total width of all fingers (XMN2 has 16 um in
+   eight fingers, XMN1 4 um in two). In weak inversion a 4:1 pair gives
+   n Ut ln 4, about 50 mV of gate-source difference, where 8:1 would give
+   about 70 mV. The rppd segments were shortened to 64 um.
 
 Bias-ready flag at 60% of the rail 20 ns into a fast step
    The PMOS gates that BOK drives in pgood coupled it up before any device

@@ -4,7 +4,7 @@
 XMP1 pg pg VRECT VRECT sg13_hv_pmos w=2u l=4u $ long for mirror accuracy over the rail
 XMP2 ng pg VRECT VRECT sg13_hv_pmos w=2u l=4u $ matches xmp1
 XMN1 ng ng VSS VSS sg13_hv_nmos w=4u l=4u ng=2 $ weak inversion at 200 nA, low vgs for a 1.1 v rail
-XMN2 pg ng nr VSS sg13_hv_nmos w=16u l=4u ng=8 $ 8x xmn1, about 50 mv of delta vgs
+XMN2 pg ng nr VSS sg13_hv_nmos w=16u l=4u ng=8 $ 4:1 with xmn1, since w is the total width, so about 50 mv of delta vgs in weak inversion
 
 * rppd degeneration, about 250 kohm
 XR1 nr r1 VSS rppd w=0.5u l=64u $ eight equal segments set 200 nA per branch
