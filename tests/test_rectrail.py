@@ -34,9 +34,23 @@ def test_no_bracket_fails(slopes, side):
         rectrail.rail([point(1.4, slopes[0]), point(1.6, slopes[1])])
 
 
-def test_slope_rising_with_voltage_fails():
-    with pytest.raises(RailError, match="does not fall"):
+def test_slope_rising_through_zero_fails():
+    with pytest.raises(RailError, match="does not fall through zero exactly once"):
         rectrail.bracket([point(1.4, -4e4), point(1.6, 4e4)])
+
+
+def test_second_sign_change_fails():
+    with pytest.raises(RailError, match="exactly once"):
+        rectrail.bracket([point(1.4, 4e4), point(2.2, -1e4), point(3.0, 2e3), point(3.8, -5e4)])
+
+
+def test_bent_slope_far_from_the_rail_is_ignored():
+    # a preset far above the rail that loses charge more slowly than a nearer one
+    points = [point(1.5, 8.6e4), point(2.3, 6.2e4), point(2.98, -8.8e3), point(3.79, -1.2e3)]
+    assert rectrail.bracket(points) == (point(2.3, 6.2e4), point(2.98, -8.8e3))
+    low, high = rectrail.next_presets(points)
+    assert low == pytest.approx(2.3 + 0.68 * 6.2e4 / 7.08e4 - 0.02, abs=1e-9)
+    assert high == pytest.approx(low + 0.04, abs=1e-12)
 
 
 def test_next_presets_take_the_two_flattest_points():
@@ -49,9 +63,10 @@ def test_next_presets_take_the_two_flattest_points():
 
 
 def test_next_presets_stay_inside_the_bracket():
+    # the guess lies 14 mV below the upper end, which then stands in for the upper preset
     points = [point(2.2, 4e4), point(2.79, 6e3), point(2.80, 5.99e3), point(2.9, -1e3)]
-    low, high = rectrail.next_presets(points)
-    assert low > 2.80 and high < 2.9
+    presets = rectrail.next_presets(points)
+    assert presets == [pytest.approx(2.80 + 0.1 * 5.99 / 6.99 - 0.02, abs=1e-9)]
 
 
 def test_next_presets_stop_at_a_narrow_bracket():

@@ -42,31 +42,26 @@ def read_points(text, count):
     return points
 
 
-def ordered(points):
+def bracket(points):
+    """The neighbouring presets between which the slope falls through zero, lower first."""
     if not all(math.isfinite(value) for point in points for value in point):
         raise RailError("non-finite preset, mean or slope")
     points = sorted(points, key=lambda point: point.mean_v)
     if len(points) < 2:
         raise RailError("fewer than two presets")
-    for low, high in zip(points, points[1:]):
-        if high.mean_v == low.mean_v or high.slope_vps >= low.slope_vps:
-            raise RailError(
-                f"slope does not fall with voltage ({low.slope_vps:g} V/s at {low.mean_v:.4f} V, "
-                f"{high.slope_vps:g} V/s at {high.mean_v:.4f} V)")
-    return points
+    if any(low.mean_v == high.mean_v for low, high in zip(points, points[1:])):
+        raise RailError("two presets settled at the same mean")
 
-
-def bracket(points):
-    """The neighbouring presets between which the slope changes sign, lower first."""
-    points = ordered(points)
-    if points[0].slope_vps <= 0:
-        raise RailError(f"no bracket: the rail lies below the lowest preset, {points[0].mean_v:.4f} V")
-    if points[-1].slope_vps >= 0:
-        raise RailError(f"no bracket: the rail lies above the highest preset, {points[-1].mean_v:.4f} V")
-    for low, high in zip(points, points[1:]):
-        if low.slope_vps > 0 > high.slope_vps:
-            return low, high
-    raise RailError("no bracket: a preset sits exactly at zero slope")
+    # far from the rail a slope may bend, but it must cross zero exactly once, and downwards
+    changes = [(low, high) for low, high in zip(points, points[1:]) if (low.slope_vps > 0) != (high.slope_vps > 0)]
+    if not changes:
+        side, edge = ("above the highest", points[-1]) if points[0].slope_vps > 0 else ("below the lowest", points[0])
+        raise RailError(f"no bracket: the rail lies {side} preset, {edge.mean_v:.4f} V")
+    if len(changes) > 1 or changes[0][0].slope_vps <= 0:
+        raise RailError(
+            "slope does not fall through zero exactly once: "
+            + ", ".join(f"{point.slope_vps:+.4g} V/s at {point.mean_v:.4f} V" for point in points))
+    return changes[0]
 
 
 def zero_of_line(first, second):
@@ -83,19 +78,23 @@ def rail(points, window=WINDOW_V):
 
 
 def next_presets(points, window=WINDOW_V, step=STEP_V):
-    """Two presets about the best guess of the rail, or none once the bracket is narrow enough."""
+    """Presets a step either side of the best guess of the rail, or none once the bracket is narrow enough."""
     low, high = bracket(points)
     if high.mean_v - low.mean_v <= window:
         return []
 
-    # the two flattest points give the best line, even where both lie on one side
-    first, second = sorted(points, key=lambda point: abs(point.slope_vps))[:2]
+    # the flattest two points whose slope falls give the best line, even where both lie on one side
+    pairs = [(first, second) for first in points for second in points
+             if first.mean_v < second.mean_v and first.slope_vps > second.slope_vps]
+    first, second = min(pairs, key=lambda pair: max(abs(pair[0].slope_vps), abs(pair[1].slope_vps)))
     guess = zero_of_line(first, second)
 
-    # new presets stay clear of the old ones, at least a tenth of a step inside the bracket
-    bottom, top = low.mean_v + 1.1 * step, high.mean_v - 1.1 * step
-    guess = min(max(guess, bottom), top) if bottom < top else 0.5 * (low.mean_v + high.mean_v)
-    return [guess - step, guess + step]
+    # a preset that would land next to an end of the bracket is left out, and that end stands in for it
+    guess = min(max(guess, low.mean_v), high.mean_v)
+    clearance = step / 4
+    presets = [preset for preset in (guess - step, guess + step)
+               if low.mean_v + clearance < preset < high.mean_v - clearance]
+    return presets or [0.5 * (low.mean_v + high.mean_v)]
 
 
 def search(simulate, first=FIRST_PRESETS_V, passes=PASSES):
