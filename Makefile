@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup chain test pytest signoff coldstart coldstart-record rail-light rail-light-record clean
+.PHONY: setup chain test pytest signoff coldstart coldstart-record rail-light rail-light-record loop-crosscheck clean
 
 setup: $(VENV)/.done
 
@@ -66,6 +66,19 @@ rail-light-record:
 	mkdir -p runs
 	cp build/rail_light.txt runs/rail_light.txt
 	cat runs/rail_light.txt
+
+# loop margins by the break against double injection at tt and slow; the record under runs/ is committed
+loop-crosscheck: setup
+	mkdir -p build
+	status=0; \
+	signoff sim bench/records.toml loop loop_injection --corner tt,slow -j 3 --out build/loop_crosscheck \
+	  > build/loop_crosscheck.log 2>&1 || status=1; \
+	cat build/loop_crosscheck.log; \
+	python3 bench/loop_crosscheck.py build/loop_crosscheck.log tt slow > build/loop_crosscheck.txt || status=1; \
+	cat build/loop_crosscheck.txt; \
+	test $$status -eq 0
+	mkdir -p runs
+	cp build/loop_crosscheck.txt runs/loop_crosscheck.txt
 
 clean:
 	rm -rf build
