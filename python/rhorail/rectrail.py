@@ -1,74 +1,112 @@
-"""Steady-state rail of the rectifier from two preset transients.
+"""Steady-state rail of the rectifier, bracketed by transients from preset storage voltages."""
 
-The rect bench starts the storage at two presets and prints, for each, the mean
-voltage and mean slope over the last microsecond.  Near steady state the slope
-is linear in the rail, so the rail settles where the line through both points
-reaches zero slope.
-"""
-
+import collections
 import math
-import os
 import re
-import sys
 
-FIGURES = ("mean_lo_v", "slope_lo_vps", "mean_hi_v", "slope_hi_vps")
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+WINDOW_V = 0.05
+STEP_V = 0.02
+FIRST_PRESETS_V = (1.4, 2.2, 3.0, 3.8)
+PASSES = 4
+QUANTITIES = ("preset", "mean", "slope")
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+Point = collections.namedtuple("Point", "preset_v mean_v slope_vps")
 
 
 class RailError(Exception):
     pass
 
 
-def read_figures(path, names=FIGURES):
-    if not os.path.isfile(path):
-        raise RailError(f"{path}: no such file")
+def read_points(text, count):
     found = {}
-    with open(path, errors="replace") as handle:
-        for line in handle:
-            match = LINE.match(line)
-            if match and match.group(1) in names:
-                try:
-                    found[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise RailError(f"{path}: {match.group(1)} is not a number: {match.group(2)!r}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise RailError(f"{path}: missing {', '.join(missing)}")
-    return found
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    points = []
+    for index in range(1, count + 1):
+        fields = []
+        for quantity in QUANTITIES:
+            name = f"{quantity}_{index}"
+            if name not in found:
+                raise RailError(f"missing {name}")
+            try:
+                value = float(found[name])
+            except ValueError:
+                raise RailError(f"{name} is not a number: {found[name]!r}") from None
+            if not math.isfinite(value):
+                raise RailError(f"{name} is not finite")
+            fields.append(value)
+        points.append(Point(*fields))
+    return points
 
 
-def zero_slope(v_lo, slope_lo, v_hi, slope_hi):
-    values = (v_lo, slope_lo, v_hi, slope_hi)
-    if not all(math.isfinite(value) for value in values):
-        raise RailError("non-finite mean or slope")
-    if v_hi <= v_lo:
-        raise RailError(f"the high preset settled at {v_hi:g} V, not above the low one at {v_lo:g} V")
-    if slope_hi >= slope_lo:
+def bracket(points):
+    """The neighbouring presets between which the slope falls through zero, lower first."""
+    if not all(math.isfinite(value) for point in points for value in point):
+        raise RailError("non-finite preset, mean or slope")
+    points = sorted(points, key=lambda point: point.mean_v)
+    if len(points) < 2:
+        raise RailError("fewer than two presets")
+    if any(low.mean_v == high.mean_v for low, high in zip(points, points[1:])):
+        raise RailError("two presets settled at the same mean")
+
+    # far from the rail a slope may bend, but it must cross zero exactly once, and downwards
+    changes = [(low, high) for low, high in zip(points, points[1:]) if (low.slope_vps > 0) != (high.slope_vps > 0)]
+    if not changes:
+        side, edge = ("above the highest", points[-1]) if points[0].slope_vps > 0 else ("below the lowest", points[0])
+        raise RailError(f"no bracket: the rail lies {side} preset, {edge.mean_v:.4f} V")
+    if len(changes) > 1 or changes[0][0].slope_vps <= 0:
         raise RailError(
-            f"slope does not fall with voltage ({slope_lo:g} V/s at {v_lo:g} V, "
-            f"{slope_hi:g} V/s at {v_hi:g} V)")
-    return v_lo - slope_lo * (v_hi - v_lo) / (slope_hi - slope_lo)
+            "slope does not fall through zero exactly once: "
+            + ", ".join(f"{point.slope_vps:+.4g} V/s at {point.mean_v:.4f} V" for point in points))
+    return changes[0]
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "run.log")
-    try:
-        figures = read_figures(path)
-        rail = zero_slope(*(figures[name] for name in FIGURES))
-    except RailError as error:
-        print(f"error: {error}", file=sys.stderr)
-        print(f"error: {error}")
-        return 1
-    print(f"vrect_40u = {rail:.5f}")
-    low, high = figures["mean_lo_v"], figures["mean_hi_v"]
-    if not low <= rail <= high:
-        # far from the presets the straight line says only on which side the rail lies
-        side = "above" if rail > high else "below"
-        print(f"note: the rail lies {side} both presets, so vrect_40u is extrapolated "
-              f"{min(abs(rail - low), abs(rail - high)):.3f} V beyond them")
-    return 0
+def zero_of_line(first, second):
+    return first.mean_v - first.slope_vps * (second.mean_v - first.mean_v) / (second.slope_vps - first.slope_vps)
 
 
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+def rail(points, window=WINDOW_V):
+    low, high = bracket(points)
+    if high.mean_v - low.mean_v > window:
+        raise RailError(
+            f"no bracket within {window * 1e3:g} mV: the narrowest runs from {low.mean_v:.4f} "
+            f"to {high.mean_v:.4f} V")
+    return zero_of_line(low, high)
+
+
+def next_presets(points, window=WINDOW_V, step=STEP_V):
+    """Presets a step either side of the best guess of the rail, or none once the bracket is narrow enough."""
+    low, high = bracket(points)
+    if high.mean_v - low.mean_v <= window:
+        return []
+
+    # the flattest two points whose slope falls give the best line, even where both lie on one side
+    pairs = [(first, second) for first in points for second in points
+             if first.mean_v < second.mean_v and first.slope_vps > second.slope_vps]
+    first, second = min(pairs, key=lambda pair: max(abs(pair[0].slope_vps), abs(pair[1].slope_vps)))
+    guess = zero_of_line(first, second)
+
+    # a preset that would land next to an end of the bracket is left out, and that end stands in for it
+    guess = min(max(guess, low.mean_v), high.mean_v)
+    clearance = step / 4
+    presets = [preset for preset in (guess - step, guess + step)
+               if low.mean_v + clearance < preset < high.mean_v - clearance]
+    return presets or [0.5 * (low.mean_v + high.mean_v)]
+
+
+def search(simulate, first=FIRST_PRESETS_V, passes=PASSES):
+    """simulate(number, presets) returns a Point for each preset. Returns the rail and every point."""
+    points = []
+    presets = list(first)
+    for number in range(1, passes + 1):
+        found = simulate(number, presets)
+        if len(found) != len(presets):
+            raise RailError(f"pass {number} gave {len(found)} points for {len(presets)} presets")
+        points += found
+        presets = next_presets(points)
+        if not presets:
+            break
+    return rail(points), points
