@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first circuit was built, with its cause
+Each entry is a failure met while the circuit was built or repaired, with its cause
 and the fix that is now in the design or its bench.
 
 Reference (ibias)
@@ -111,8 +111,67 @@ Time step collapse at the power-good edge
    the output stiff, and with the default trtol the time step collapsed. The
    regulator benches set trtol to 1.
 
+Mirror branch out of saturation at a 1.4 V rail
+   At 1.4 V, ss and 0 C the thick-oxide PMOS loads needed 0.86 V of VSG, so
+   the mirror-side folding cascode kept 68 mV against 163 mV of saturation
+   voltage, and rejection at 100 kHz fell to 23.6 dB. The loads are now
+   thin-oxide devices, whose gate sits one diode drop below the rail, and
+   the stack keeps at least 66 mV above saturation in every amplifier
+   device (``make headroom``, runs/headroom.txt).
+
+Cascode bias legs starved at a 1.4 V rail
+   VBNC was a diode stacked on the sink master and sat at 1.29 V, leaving
+   its PMOS source 0.1 V, and the VBP leg's shielded sink had 3 mV across
+   its cascode. VBNC now comes from its own diode over a resistor that sets
+   the folding nodes' level, and VBP from a replica of the mirror branch
+   with a grounded thick-oxide sink.
+
+Body effect on the PMOS cascodes
+   With their wells on the rail the thick-oxide cascodes needed 0.96 V of
+   VSG at 3.4 uA, against 0.75 V with the well on the source, which left the
+   loads 10 mV short of saturation. Each cascode and the replica diode now
+   sit in their own well tied to the source.
+
+Mirror-side cascode squeezed in the light range
+   A VBP replica with a fixed current set the loads' drain for the heavy
+   range only. In the light range the load degeneration drop and both VSGs
+   shrink, and the mirror-side cascode kept 16 mV. The replica's current
+   now follows the range at an eighth of a branch, with an eighth-scale
+   degeneration resistor, so both ranges keep the same margins.
+
+Local loop rang at 2.35 MHz
+   The loop through Cc, the output-side cascode, the pass gate and VOUT
+   integrates twice above the folding node's pole, and only the load's
+   conductance damped it. The loop broken at the pass gate read 13 degrees
+   at tt with 20 uA and 22 degrees with 200 uA, and small load steps
+   overshot by 46% (light) and 21% (heavy). A series RC from the gate to
+   the rail now makes the gate resistive around the local crossover.
+
+One damping resistor could not serve both ranges
+   The light range wants about 180 kohm at the gate and the heavy range at
+   full load about 30 kohm. With 80 kohm and 2 pF the heavy divider-only
+   main loop fell to 49.6 degrees at slow, because the capacitor sits at the
+   gate at the main crossover. The always-on branch is now 150 kohm and
+   1.35 pF, the heavy range adds 40 kohm and 0.5 pF through a switch at the
+   rail end, and a 0.3 pF feed-forward capacitor across the divider gives
+   phase lead at the heavy crossover. Every case keeps at least 61 degrees
+   in both breaks (``make passgate``, loop bench).
+
+Transient operating point stalled at a 1.4 V rail
+   After the rebudget, Newton missed the operating point at 1.4 V, and the
+   transient operating point that ngspice then ran inside the ac analysis
+   stalled for more than 10 minutes in the rejection bench. With nodesets on
+   the core's bias nodes (bench/lib/core_nodeset.sp) and a DC iteration
+   limit of 1000, Newton converges directly in under a second.
+
 Benches
 -------
+
+Aborted ac analysis read as a loop gain
+   When the ac analysis of the pass-gate bench aborted on its operating
+   point, the double-injection arithmetic ran on stale vectors and wrote
+   T = -1 at every frequency. The bench now fails a case whose sweep is
+   short or whose loop gain is not finite.
 
 Storage drained before the chain started
    With the rail forced by ``.ic``, the operating point failed and ngspice
