@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the circuit was built or repaired, with its cause
-and the fix that is now in the design or its bench.
+Each entry is a failure met while the circuit was built or repaired, with its
+cause and the fix that is now in the design or its bench.
 
 Reference (ibias)
 -----------------
