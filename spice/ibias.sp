@@ -19,7 +19,7 @@ XR8 r7 VSS VSS rppd w=0.5u l=64u
 * start-up
 * st is pulled up through a diode and a long pmos gated by ng. The leg carries about 10 nA
 * while the core is off and well under 1 nA once ng has risen.
-XMS1 pg st VSS VSS sg13_hv_nmos w=0.5u l=4u $ long and narrow to limit the kick
+XMS1 pg st VSS VSS sg13_hv_nmos w=0.5u l=40u $ weak kick, the overshoot on ib_ea drove the thin-oxide sink gates to 1.8 V
 XMS2 lk lk VRECT VRECT sg13_hv_pmos w=1u l=1u $ drops one vsg so the leak stays in nA
 XMS3 st ng lk VRECT sg13_hv_pmos w=0.5u l=100u $ weak leak
 XMS4 st ng VSS VSS sg13_hv_nmos w=2u l=4u $ half a branch, far above the leak

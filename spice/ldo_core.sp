@@ -46,6 +46,9 @@ XNCR GATE VBNC FR VSS sg13_hv_nmos w=12u l=1u ng=2 $ gm sets the local loop damp
 XRPL VRECT PSL VSS rppd w=0.5u l=59u $ 30 kohm, 0.1 V at heavy
 XPLL PCL DL PSL VRECT sg13_lv_pmos w=16u l=2u ng=2 $ weak inversion, 32 um2 for offset
 XPCL DL VBP PCL PCL sg13_hv_pmos w=20u l=0.5u ng=2 $ own well, no body effect on the 1.4 V stack
+* while vbp is still coming up the cascode is off and the sinks would pull dl to ground, putting the
+* whole rail across the thin-oxide loads. this diode is off in regulation (0.16 to 0.29 V across it).
+XPCB DL DL PCL PCL sg13_hv_pmos w=2u l=0.5u ng=1 $ bypass, holds the loads' vsg under 1.4 V
 XRPR VRECT PSR VSS rppd w=0.5u l=59u $ 30 kohm
 XPLR PCR DL PSR VRECT sg13_lv_pmos w=16u l=2u ng=2 $ weak inversion, 32 um2 for offset
 XPCR GATE VBP PCR PCR sg13_hv_pmos w=20u l=0.5u ng=2 $ own well, no body effect on the 1.4 V stack
@@ -108,12 +111,6 @@ XCD2 GD VRECT cap_cmim w=21u l=21u
 XRH GATE GH VSS rppd w=0.5u l=77u $ 40 kohm
 XCH GH NH cap_cmim w=18u l=18u $ 0.5 pF
 XPSW NH LIGHT_H VRECT VRECT sg13_hv_pmos w=4u l=0.4u ng=1 $ switch, on in the heavy range
-
-* estimated wire loads
-XWG GATE VSS cap_cmim w=3.6u l=3.6u $ 20 fF, gate route along the pass array
-XWR FR VSS cap_cmim w=2.6u l=2.6u $ 10 fF
-XWL FL VSS cap_cmim w=2.6u l=2.6u $ 10 fF
-XWF FBIN VSS cap_cmim w=2.6u l=2.6u $ 10 fF
 
 * pass device
 XPP VOUT GATE VRECT VRECT sg13_hv_pmos w=200u l=0.4u ng=20 $ 200 uA at ss and 0 C leaves the gate high enough for the cascode
