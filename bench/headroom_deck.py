@@ -2,7 +2,8 @@
 
 Every MOS device of spice/ldo_core.sp is probed for VDS and its saturation
 voltage at the operating point of each load case. Devices whose gate is a range
-or enable signal are switches or logic and are printed apart.
+or enable signal are switches or logic, and start-up clamps are off in regulation; both are
+printed apart.
 """
 
 import re
@@ -62,7 +63,13 @@ def devices(path):
             continue
         name = fields[0].lower()
         gate = fields[2]
-        role = "switch" if gate in SWITCH_GATES else "amplifier"
+        comment = line.split("$")[1] if "$" in line else ""
+        if gate in SWITCH_GATES:
+            role = "switch"
+        elif "clamp" in comment or "bypass" in comment:
+            role = "clamp"
+        else:
+            role = "amplifier"
         found.append((name, model, role))
     if not found:
         raise SystemExit(f"error: no MOS devices found in {path}")

@@ -42,15 +42,13 @@ XNCL DL VBNC FL VSS sg13_hv_nmos w=12u l=1u ng=2 $ gm sets the local loop dampin
 XNCR GATE VBNC FR VSS sg13_hv_nmos w=12u l=1u ng=2 $ gm sets the local loop damping
 
 * cascode loads, the left side is the mirror input. thin-oxide loads keep the mirror branch under a
-* 1.4 V rail; their gate sits one diode drop below the rail, so no terminal pair can see more than that.
+* 1.4 V rail; their gate sits one diode drop below their source, and each sits in a well on its own
+* source, so the degeneration drop of a start-up surge does not add to the gate's stress.
 XRPL VRECT PSL VSS rppd w=0.5u l=59u $ 30 kohm, 0.1 V at heavy
-XPLL PCL DL PSL VRECT sg13_lv_pmos w=16u l=2u ng=2 $ weak inversion, 32 um2 for offset
+XPLL PCL DL PSL PSL sg13_lv_pmos w=16u l=2u ng=2 $ weak inversion, 32 um2 for offset
 XPCL DL VBP PCL PCL sg13_hv_pmos w=20u l=0.5u ng=2 $ own well, no body effect on the 1.4 V stack
-* while vbp is still coming up the cascode is off and the sinks would pull dl to ground, putting the
-* whole rail across the thin-oxide loads. this diode is off in regulation (0.16 to 0.29 V across it).
-XPCB DL DL PCL PCL sg13_hv_pmos w=2u l=0.5u ng=1 $ bypass, holds the loads' vsg under 1.4 V
 XRPR VRECT PSR VSS rppd w=0.5u l=59u $ 30 kohm
-XPLR PCR DL PSR VRECT sg13_lv_pmos w=16u l=2u ng=2 $ weak inversion, 32 um2 for offset
+XPLR PCR DL PSR PSR sg13_lv_pmos w=16u l=2u ng=2 $ weak inversion, 32 um2 for offset
 XPCR GATE VBP PCR PCR sg13_hv_pmos w=20u l=0.5u ng=2 $ own well, no body effect on the 1.4 V stack
 
 * sink bias, a quarter of a light leg
@@ -62,6 +60,7 @@ XRRS SRS VSS VSS rppd w=0.5u l=1816u $ four times the leg resistor
 XPRS VBNC IB_EA VRECT VRECT sg13_hv_pmos w=1.6u l=2u ng=1 $ 0.16 uA
 XNRC VBNC VBNC SRC VSS sg13_hv_nmos w=0.5u l=8u ng=1 $ eight times the heavy cascode density
 XRRC SRC VSS VSS rppd w=0.5u l=3800u $ 2 mohm
+XCNC VBNC VSS cap_cmim w=26u l=26u $ 1 pF, slows the cascodes' turn-on so the folding nodes charge gently
 
 * load cascode bias, an eighth-scale replica of the mirror branch whose current follows the range.
 * both diodes are ten times less dense than the devices they copy, so the mirror-side cascode keeps
@@ -69,7 +68,7 @@ XRRC SRC VSS VSS rppd w=0.5u l=3800u $ 2 mohm
 XPRH VBH IB_EA VRECT VRECT sg13_hv_pmos w=1u l=2u ng=1 $ 0.1 uA
 XNBM VBH VBH VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ grounded master for the vbp sinks
 XRBP VRECT PBR VSS rppd w=0.5u l=472u $ eight times the load degeneration
-XPBL PBL PBL PBR VRECT sg13_lv_pmos w=20u l=2u ng=2 $ copies xpll at a tenth of its density
+XPBL PBL PBL PBR PBR sg13_lv_pmos w=20u l=2u ng=2 $ copies xpll at a tenth of its density
 XPBP VBP VBP PBL PBL sg13_hv_pmos w=25u l=0.5u ng=2 $ copies xpcl at a tenth of its density, own well
 XNBS VBP VBH VSS VSS sg13_hv_nmos w=0.6u l=4u ng=1 $ 0.06 uA, an eighth of a light branch
 XNBH VBP VBH WBH VSS sg13_hv_nmos w=3.8u l=4u ng=1 $ 0.38 uA more at heavy
