@@ -209,3 +209,127 @@ Findings while the first circuit was built
        open loop from it; the test source is referred to ground; the
        transient operating point runs 200 us.
      - loop bench, all margin rows at every corner
+
+Findings on the first circuit
+-----------------------------
+
+The first landed circuit was read as netlists and benches, and its key
+figures were run again on the schematic by other methods. Each finding below
+is covered by a bench, a row or a committed record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR18
+     - Local compensation loop (VOUT, Cc, output-side cascode, pass gate).
+       Broken at the pass gate the phase margin at tt was 11.5 to 45.8
+       degrees, and small load steps rang at 2.35 MHz (light) and near
+       10 MHz (heavy). The FB/FBIN break leaves this loop closed.
+     - blocks sign-off
+     - A series RC from the pass gate to the rail (150 kohm, 1.35 pF)
+       makes the gate resistive around the local crossover, and the heavy
+       range adds 40 kohm and 0.5 pF through a switch at the rail end. A
+       0.3 pF feed-forward capacitor across the divider restores the main
+       loop's phase at divider-only load.
+     - loadstep bench with own rows step_light_overshoot and
+       step_heavy_overshoot (20% at most, every corner, extracted core);
+       make passgate, runs/passgate.txt (45 degrees at least, every corner,
+       both ranges at divider-only, 10% and full load, schematic)
+   * - DR19
+     - Rejection at slow, heavy range: the mirror-side cascode, the PMOS
+       loads, the VBNC source and the VBP leg's cascode sat below their
+       saturation voltage at 1.4 V, ss, 0 C, and rejection at 100 kHz fell
+       to 23.6 dB.
+     - binding row missed
+     - Thin-oxide PMOS loads in wells on their own sources, thick-oxide
+       cascodes with their wells on their sources, a VBNC diode over a
+       resistor that sets the folding nodes' level, a VBP replica of the
+       mirror branch whose current follows the range, 12 um folding
+       cascodes and a 200 um pass device.
+     - make headroom, runs/headroom.txt (every amplifier device at least
+       50 mV above saturation at slow in both ranges); psrr_100k at every
+       corner
+   * - DR24
+     - The core carries a 20 kohm rppd in the tail path only so that the
+       benches can read the tail current.
+     - test element in the product
+     - Kept, with its reason beside it: a net voltage still reads on the
+       extracted core, where device probes are renumbered. It costs 40 mV
+       of tail headroom at heavy, which the headroom record includes.
+     - loop bench (tail check per case), runs/headroom.txt
+   * - DR26
+     - A project script measuring LU.b and the wide-metal spacings would
+       check again what the kit's DRC deck already checks.
+     - a second checker
+     - None is written. The sign-off DRC runs the kit's deck with its
+       latch-up and wide-metal rules, and doc/layout.rst says so.
+     - drc of signoff/core.toml on the drawn core
+
+Findings on the repaired core
+-----------------------------
+
+The changed plan of the core (thin-oxide loads, rebuilt bias legs, damping
+network, larger feed-forward capacitor) was reviewed before it was drawn, by
+a reviewer who took no part in it and worked concrete cases on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR27
+     - Rail step from 0 to 3.0 V in 10 ns through 50 ohm onto 1 nF, tt. The
+       reference's start-up surge pulled IB_EA 1.36 V below the rail, VBNC
+       rose to 2.87 V before the sinks were biased, and the folding
+       cascodes charged the 2.7 pF on FL from DL. The thin-oxide loads saw
+       1.95 V gate to source and 2.23 V gate to bulk, and the thin-oxide
+       sinks 1.83 V on their gates.
+     - major, thin-oxide overstress
+     - A 1 pF capacitor on VBNC slows the cascodes' turn-on, the
+       reference's start-up kick is ten times weaker, and the loads' wells
+       sit on their own sources. The largest voltage across any thin-oxide
+       device of the regulator is now 1.04 V, the output on its own
+       inverter. A bypass diode and a rail clamp were tried first; the
+       clamp leaked 13 to 145 nA into DL at fast and moved VOUT by up to
+       9 mV.
+     - stress bench with own row lv_stress (1.5 V at most, every corner):
+       rail steps to 3.0 V and to 1.4 V, a range change and a load step
+   * - DR28
+     - Overload released with the rail held up: VOUT shorted through 1 ohm
+       for 10 us on a 1.8 V bench rail. The damping capacitor follows the
+       gate towards 0 V, and after the release the pass device charges the
+       100 pF to the rail long before the amplifier recharges the gate
+       network. Light range: VOUT peaks at 1.80 V and is still 1.32 V 40 us
+       later. Heavy range: 1.63 V, back at 1.00 V. At 3.0 V both ranges
+       reach the rail and the light range is still at 2.35 V 40 us later
+       (the first circuit reached 1.55 V there).
+     - major, outside the specified rows
+     - Not fixed. A clamp of the gate at the rail less two thick-oxide
+       diodes was tried and left the light-range peak at 1.80 V. On the
+       harvested rail a hard short drains the storage and power-good resets
+       the gate, so the case needs a rail that stays above 1.1 V through the
+       overload. A fix needs an output pull-down or a reset of the damping
+       network on an output-low detector.
+     - overload bench (tt, schematic, figures above); open as
+       overload_release in signoff/pending
+   * - DR29
+     - Headroom at two crossings, 1.4 V. At ss, 70 C with wcs passives XPRS
+       sits 5 to 13 mV in triode, XPLL and XPLR keep 20 to 26 mV in both
+       ranges and XNCR 31.6 mV at 200 uA. At ss, 0 C with bcs passives XPRS
+       keeps 14.5 to 23.6 mV and XNCR 34.8 mV.
+     - minor, the binding rows hold there
+     - Not fixed. VBNC is the folding nodes' level plus the cascode's VGS,
+       so XPRS can only gain headroom if the sinks or the cascodes lose it.
+     - headroom bench at those crossings (schematic, figures above); open
+       as headroom_crossings in signoff/pending; make crossings records the
+       binding rows there
