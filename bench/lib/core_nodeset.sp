@@ -5,3 +5,4 @@
 + v(xldo.xcore.vbh)=0.62 v(xldo.xcore.vbnc)=1.2 v(xldo.xcore.src)=0.26 v(xldo.xcore.gate)={vdd-0.8}
 + v(xldo.xcore.fr)=0.42 v(xldo.xcore.fl)=0.42 v(xldo.xcore.dl)={vdd-0.55} v(xldo.xcore.vbns)=0.45
 + v(xldo.xcore.pcl)={vdd-0.35} v(xldo.xcore.pcr)={vdd-0.35} v(xldo.xcore.tail)=0.8
++ v(xldo.xcore.gd)={vdd-0.8} v(xldo.xcore.gh)={vdd-0.8} v(xldo.xcore.enb)=0
