@@ -24,6 +24,6 @@ xload vout 0 cap_cmim w=258u l=258u
 * resistive load, since a current sink leaves newton without a floor on vout
 rload vout 0 {rload}
 
-* copy of the core's tail sense resistor, to read the tail current at this corner
+* copy of the core's tail sense resistor xrt, to read the tail current at this corner
 isense 0 sense 1u
 xsense sense 0 0 rppd w=0.5u l=40u

@@ -10,9 +10,10 @@ rclose fb fbin {closed ? 1 : 1e15}
 vinj inj 0 dc 0 ac 1
 cinj inj fbin {closed ? 1p : 1u}
 
-* replica of the input pair on fb, with its own tail and drains held at the closed-loop levels.
-* the tail follows half of the gate's swing as in the core, so the replica loads fb with the same
-* share of the gate capacitance; a copy with its source held would load it with all of it.
+* replica of the input pair on fb, with its own tail and drains held at the closed-loop levels. the tail
+* follows half of the gate's swing as in the core, so the replica loads fb with the same share of the
+* gate capacitance; a copy with its source held would load it with all of it. its devices must stay the
+* size of xpf and xpr in the core.
 xrepf repfl fb reptail reptail sg13_lv_pmos w=8u l=2u ng=2
 xrepr repfr vrefsrc reptail reptail sg13_lv_pmos w=8u l=2u ng=2
 ireptail 0 reptail {tail_current}
