@@ -148,10 +148,9 @@ run on the shortest bench that shows it, at the typical corner unless stated.
        a wide Metal2 strap 0.21 um from its neighbour over 5 um. If the kit's
        deck omits or only partly checks these rules, DRC reports zero errors.
      - risk once the core is drawn
-     - A project script measures LU.b and the wide-metal spacings on the
-       drawn core, besides the kit's deck, and fails CI on a violation.
-     - open: the core is not drawn yet, so the script is not built
-       (rule_script in signoff/pending)
+     - Withdrawn by DR26: the kit's deck, which sign-off runs on the drawn
+       core, holds both rules, so no second checker is written.
+     - drc of signoff/core.toml on the drawn core
    * - DR14
      - Fast process at 70 C and 1.4 V. At 200 uA the pass device has 0.39 V
        across it while the bias is 1.4 times nominal, and only ldo_dc ran
@@ -255,6 +254,46 @@ is covered by a bench, a row or a committed record.
      - make headroom, runs/headroom.txt (every amplifier device at least
        50 mV above saturation at slow in both ranges); psrr_100k at every
        corner
+   * - DR20
+     - rail_40u read 6.745 V at tt and 4.19 V at fast, because the line
+       through the 1.40 and 1.60 V presets was extrapolated past a curved
+       slope.
+     - wrong figure in the results
+     - The rect bench interpolates only between presets whose slopes have
+       opposite signs and whose means lie within 50 mV. A search of
+       single-preset runs finds them (1.4, 2.2, 3.0 and 3.8 V first, then
+       20 mV either side of the best guess, four passes at most), and a run
+       without such a bracket fails with its reason.
+     - rect bench and the tests of its arithmetic; 2.817 V (tt), 2.963 V
+       (slow) and 2.569 V (fast) on the schematic
+   * - DR21
+     - At -6 dBm into 1 uA the rectified rail passes the 3.0 V range that
+       the regulator is judged over.
+     - risk to the regulator at light load
+     - The input overvoltage clamp of the later work.
+     - make rail-light, runs/rail_light.txt: 3.218 V (tt), 3.422 V (slow),
+       2.931 V (fast), schematic; open as rail_light_clamp in
+       signoff/pending
+   * - DR22
+     - The loop bench's copy of the input-pair gate on FB sat at a fixed
+       0.75 V with VDS = 0 and loaded FB with about twice the real input's
+       capacitance, so the gain margins read 1.25 to 1.5 dB optimistic.
+     - figure error
+     - The FB side carries a replica input pair on its own tail current
+       source, with the core's tail current and its drains at the folding
+       nodes' levels, so its tail follows the gate as in the core.
+     - loop bench; make loop-crosscheck, runs/loop_crosscheck.txt: agreement
+       with double injection at tt and slow
+   * - DR23
+     - The loop bench held 61 nodeset parameters and read-backs written by
+       a script that was not committed.
+     - maintainability
+     - Each case's state comes from a closed-loop power-up whose end state
+       ngspice writes and reads back as nodesets for the open loop. Nothing
+       is hand-typed, and a transient fallback in the open loop fails the
+       run.
+     - loop bench, which still stops unless range, tail current,
+       regulation and the replica's tail are right
    * - DR24
      - The core carries a 20 kohm rppd in the tail path only so that the
        benches can read the tail current.
@@ -263,6 +302,14 @@ is covered by a bench, a row or a committed record.
        extracted core, where device probes are renumbered. It costs 40 mV
        of tail headroom at heavy, which the headroom record includes.
      - loop bench (tail check per case), runs/headroom.txt
+   * - DR25
+     - The reference's comment called XMN2 against XMN1 8:1 and the failure
+       note blamed moderate inversion for 50 mV. The pair is 4:1, since the
+       kit's w is the total width, and 50 mV is the weak-inversion value of
+       a 4:1 pair.
+     - wrong reasoning on record
+     - Comment and failure note corrected. The circuit is unchanged.
+     - reading
    * - DR26
      - A project script measuring LU.b and the wide-metal spacings would
        check again what the kit's DRC deck already checks.
