@@ -87,7 +87,9 @@ Loop operating point still not found at the slow and fast corners
    stalled the transient), then starts the open loop from that state through
    nodesets. Scratch runs of the loop bench on the schematic (``signoff sim
    ... loop``): all four cases at tt, slow, fast, and fast at 1.4 V, 8 to 31
-   seconds each.
+   seconds each. Those nodesets were later replaced by a closed-loop
+   power-up whose end state ngspice writes and reads back (design review
+   DR23).
 
 Transient operating point left unsettled at the slow corner
    ngspice's transient operating point runs 10 us by default. At the slow
@@ -166,6 +168,16 @@ Transient operating point stalled at a 1.4 V rail
 
 Benches
 -------
+
+Phase margin of -180 degrees from the injection capacitor
+   A 1 F injection capacitor made the loop bench's matrix ill-conditioned,
+   and the light range at fast read a phase margin of -180 degrees. It is
+   now 1 uF, which leaves -v(FB)/v(FBIN) unchanged at the sweep's lowest
+   frequency, and tt gave the same figures.
+
+Four rectifier copies in one deck
+   A rect deck with four preset copies took 120 s where one copy took 21 s,
+   so the bracket search runs each preset alone.
 
 Aborted ac analysis read as a loop gain
    When the ac analysis of the pass-gate bench aborted on its operating
