@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup chain test pytest signoff coldstart coldstart-record clean
+.PHONY: setup chain test pytest signoff layout layout-png coldstart coldstart-record clean
 
 setup: $(VENV)/.done
 
@@ -23,8 +23,29 @@ test: pytest signoff
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
+# drawn regulator core: magic writes the GDS, klayout adds the resistor implant blocks
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+CORE_GDS := build/layout/ldo_core.gds
+
+layout:
+	@mkdir -p build/layout
+	@rm -f $(CORE_GDS)
+	@test -f $(MAGICRC) || { echo "error: no magic setup at $(MAGICRC)"; exit 1; }
+	@LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
+	    < /dev/null > build/layout/magic.log 2>&1 || { \
+	    grep 'layout/core.tcl' build/layout/magic.log; \
+	    echo "error: layout/core.tcl failed, log in build/layout/magic.log"; exit 1; }
+	@test -s $(CORE_GDS) || { echo "error: layout/core.tcl wrote no $(CORE_GDS)"; exit 1; }
+	@grep '^ldo_core:' build/layout/magic.log
+	$(KLAYOUT_PYTHON) layout/extblock.py $(CORE_GDS)
+
+# picture of the core for doc/layout.rst
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/render.py $(CORE_GDS) doc/core_layout.png --width 1000
+
 # every configuration whole; SIGNOFF OPEN (all misses pending) exits 0
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \

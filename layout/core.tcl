@@ -1,0 +1,546 @@
+# ldo_core drawn from the kit's device generators, run by make layout in magic batch mode.
+# every device terminal rises on metal3 to a metal4 track of its net in the channel above its
+# row, and nets that reach more than one channel, or a port, join on a metal3 spine at the left.
+
+set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+
+# devices as in spice/ldo_core.sp: w is the total width, split evenly over nf fingers
+# mos nets: drain gate source bulk; rppd: plus minus bulk, drawn as nx straight segments in series;
+# cap_cmim: top plate, bottom plate
+set devices {
+    XPB   sg13_hv_pmos {IB_EA IB_EA VRECT VRECT}    2    2    1
+    XPOFF sg13_hv_pmos {GATE EN VRECT VRECT}        1    0.4  1
+    XPENI sg13_hv_pmos {ENB EN VRECT VRECT}         0.5  0.4  1
+    XNENI sg13_hv_nmos {ENB EN VSS VSS}             0.5  0.45 1
+
+    XPHV1 sg13_hv_pmos {HV1 LIGHT_H VRECT VRECT}    1    0.4  1
+    XPHV2 sg13_hv_pmos {HEAVY_H ENB HV1 VRECT}      1    0.4  1
+    XNHV1 sg13_hv_nmos {HEAVY_H LIGHT_H VSS VSS}    0.5  0.45 1
+    XNHV2 sg13_hv_nmos {HEAVY_H ENB VSS VSS}        0.5  0.45 1
+
+    XPT1  sg13_hv_pmos {TAILM IB_EA VRECT VRECT}    3    2    1
+    XPT2  sg13_hv_pmos {TAILH IB_EA VRECT VRECT}    17   2    2
+    XPTS  sg13_hv_pmos {TAILM LIGHT_H TAILH VRECT}  2    0.4  1
+    XPTE  sg13_hv_pmos {TAILE ENB TAILM VRECT}      2    0.4  1
+    XRT   rppd         {TAILE TAIL VSS}             0.5  40   2
+
+    XPR   sg13_lv_pmos {FR VREF TAIL TAIL}          8    2    2
+    XPF   sg13_lv_pmos {FL FBIN TAIL TAIL}          8    2    2
+
+    XNSL  sg13_lv_nmos {FL VBNS SSL VSS}            2    4    2
+    XRSL  rppd         {SSL VSS VSS}                0.5  454  12
+    XNSR  sg13_lv_nmos {FR VBNS SSR VSS}            2    4    2
+    XRSR  rppd         {SSR VSS VSS}                0.5  454  12
+    XNHL  sg13_lv_nmos {FL VBNS SHL VSS}            12   4    2
+    XRHL  rppd         {SHL WHL VSS}                3    454  12
+    XNWL  sg13_hv_nmos {WHL HEAVY_H VSS VSS}        2    0.45 1
+    XNHR  sg13_lv_nmos {FR VBNS SHR VSS}            12   4    2
+    XRHR  rppd         {SHR WHR VSS}                3    454  12
+    XNWR  sg13_hv_nmos {WHR HEAVY_H VSS VSS}        2    0.45 1
+
+    XNCL  sg13_hv_nmos {DL VBNC FL VSS}             4    1    2
+    XNCR  sg13_hv_nmos {GATE VBNC FR VSS}           4    1    2
+
+    XRPL  rppd         {VRECT PSL VSS}              0.5  59   2
+    XPLL  sg13_hv_pmos {PCL DL PSL VRECT}           20   1    2
+    XPCL  sg13_hv_pmos {DL VBP PCL VRECT}           10   1    2
+    XRPR  rppd         {VRECT PSR VSS}              0.5  59   2
+    XPLR  sg13_hv_pmos {PCR DL PSR VRECT}           20   1    2
+    XPCR  sg13_hv_pmos {GATE VBP PCR VRECT}         10   1    2
+
+    XPRS  sg13_hv_pmos {VBNC IB_EA VRECT VRECT}     1.6  2    1
+    XNRC  sg13_hv_nmos {VBNC VBNC VBNS VSS}         0.5  1    1
+    XNRS  sg13_lv_nmos {VBNS VBNS SRS VSS}          0.5  4    1
+    XRRS  rppd         {SRS VSS VSS}                0.5  1816 46
+
+    XPBP  sg13_hv_pmos {VBP VBP VRECT VRECT}        0.5  10   1
+    XNBC  sg13_hv_nmos {VBP VBNC SBC VSS}           1    1    1
+    XNBS  sg13_lv_nmos {SBC VBNS SBS VSS}           0.5  4    1
+    XRBS  rppd         {SBS VSS VSS}                0.5  1816 46
+
+    XNXC  sg13_hv_nmos {VRECT VBNC VFX VSS}         4    1    1
+    XNXS  sg13_lv_nmos {VFX VBNS SXS VSS}           2    4    1
+    XRXS  rppd         {SXS WXS VSS}                0.5  454  12
+    XNXW  sg13_hv_nmos {WXS HEAVY_H VSS VSS}        1    0.45 1
+
+    XCC1  cap_cmim     {VOUT FR}                    30   30   1
+    XCC2  cap_cmim     {VOUT FR}                    30   30   1
+    XCL1  cap_cmim     {VOUT CX}                    27.7 27.7 1
+    XCL2  cap_cmim     {VOUT CX}                    27.7 27.7 1
+    XCM1  cap_cmim     {FL VSS}                     30   30   1
+    XCM2  cap_cmim     {FL VSS}                     30   30   1
+    XCN1  cap_cmim     {CY VSS}                     27.7 27.7 1
+    XCN2  cap_cmim     {CY VSS}                     27.7 27.7 1
+
+    XNCX  sg13_hv_nmos {CX LIGHT_H FR VSS}          1    0.45 1
+    XNCP  sg13_hv_nmos {CX HEAVY_H VFX VSS}         1    0.45 1
+    XNCY  sg13_hv_nmos {CY LIGHT_H FL VSS}          1    0.45 1
+    XNCQ  sg13_hv_nmos {CY HEAVY_H VFX VSS}         1    0.45 1
+
+    XPP   sg13_hv_pmos {VOUT GATE VRECT VRECT}      100  0.4  10
+}
+
+# rows from the bottom up; a braced group is one generator call whose fingers
+# alternate between the devices named, and dummy fingers are tied to the group's bulk
+set rows {
+    {caps {XCM1 XCC1 XCN1 XCL1 XCL2 XCN2 XCC2 XCM2}}
+    {resistors {XRRS XRBS XRSL XRSR XRXS XRHL XRHR XRPL XRPR XRT}}
+    {nmos {
+        {XNHL XNHR XNHR XNHL} {XNSL XNSR XNSR XNSL} {XNCL XNCR XNCR XNCL}
+        XNWL XNWR XNXW XNXC XNXS XNRC XNRS XNBC XNBS
+        XNCX XNCY XNCP XNCQ XNENI XNHV1 XNHV2
+    }}
+    {pmos {
+        {dummy XPR XPF XPF XPR dummy} {XPLL XPLR XPLR XPLL} {XPCL XPCR XPCR XPCL}
+        XPT2 XPT1 XPTS XPTE XPB XPRS XPBP XPOFF XPENI XPHV1 XPHV2
+    }}
+    {pass {XPP}}
+}
+
+# nets whose drain terminals drop to a strap under the row instead of rising
+set straps {pass VOUT}
+
+set ports {VRECT VSS VOUT FBIN VREF IB_EA EN LIGHT_H}
+set wide_nets {VRECT VSS VOUT}
+
+# geometry in um
+set gap 2.5
+set wide_width 2.0
+set track_width 0.3
+set track_space 0.5
+set channel_margin 1.2
+set spine_margin 3.0
+set stub_width 0.2
+set stub_pitch 0.42
+set cap_gap 4.0
+set strap_width 3.0
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    set x0 [snap $x0]; set y0 [snap $y0]; set x1 [snap $x1]; set y1 [snap $y1]
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    set x [snap $x]
+    set y [snap $y]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc label_at {name} {
+    box values -9999um -9999um -9999um -9999um
+    findlabel $name
+    set found [box values]
+    if {[lindex $found 0] == -9999} {
+        error "label $name not found"
+    }
+    return [list [expr {([lindex $found 0] + [lindex $found 2]) / 2.0}] \
+                 [expr {([lindex $found 1] + [lindex $found 3]) / 2.0}]]
+}
+
+proc cell_box {name} {
+    select clear
+    select cell $name
+    set bbox [box values]
+    select clear
+    return $bbox
+}
+
+proc place {name x y} {
+    select clear
+    select cell $name
+    move to ${x}um ${y}um
+    select clear
+}
+
+proc width_of {value} {
+    global wide_nets wide_width track_width
+    if {[lsearch -exact $wide_nets $value] >= 0} {
+        return $wide_width
+    }
+    return $track_width
+}
+
+# terminals: kind m1 or m2 is the metal that the landing starts from, head a resistor end,
+# m3 a landing drawn already
+set terminals {}
+proc terminal {x y net kind {direction up}} {
+    global terminals row_index
+    lappend terminals [list [snap $x] [snap $y] $net $kind $direction $row_index]
+}
+
+# device table lookup
+foreach {name type nets w l nf} $devices {
+    set device_type($name) $type
+    set device_nets($name) $nets
+    set device_w($name) $w
+    set device_l($name) $l
+    set device_nf($name) $nf
+}
+
+proc mos_net {name pin} {
+    global device_nets
+    return [lindex $device_nets($name) [lsearch -exact {D G S B} $pin]]
+}
+
+# top right corner of the guard ring's centre line
+proc ring_corner {name} {
+    lassign [instance list abutment $name] x0 y0 x1 y1
+    return [list $x1 $y1]
+}
+
+proc draw_mos_group {group x y} {
+    global device_type device_w device_l device_nf
+    set members [lsort -unique [lsearch -all -inline -not -exact $group dummy]]
+    set first [lindex $members 0]
+    set type $device_type($first)
+    set l $device_l($first)
+    set finger_w [expr {$device_w($first) / double($device_nf($first))}]
+    set bulk [mos_net $first B]
+    foreach member $members {
+        if {$device_type($member) ne $type || $device_l($member) != $l
+                || $device_w($member) / double($device_nf($member)) != $finger_w
+                || [mos_net $member B] ne $bulk} {
+            error "group $group mixes unlike devices"
+        }
+        if {[llength $group] > 1 && [llength [lsearch -all -exact $group $member]] != $device_nf($member)} {
+            error "group $group does not hold all $device_nf($member) fingers of $member"
+        }
+    }
+    set nf [llength $group]
+    set cell [join $members _]
+    if {[llength $group] == 1} {
+        set cell $first
+        set nf $device_nf($first)
+    }
+    box position ${x}um ${y}um
+    if {[llength $group] == 1} {
+        # the generator's gate metal2 comes within 0.105 um of the strip ends on a single
+        # finger or a long gate, so the gate is drawn on metal1 only and lifted to metal2
+        # here, under a ring moved up to make room
+        magic::gencell sg13g2::$type $cell w [snap $finger_w] l $l nf $nf guard 1 \
+            conn_gates 1 viagate 0 botc 0 set_y_to_guard 0.8
+    } else {
+        magic::gencell sg13g2::$type $cell w [snap $finger_w] l $l nf $nf guard 1 \
+            conn_gates 0 doverlap 0
+    }
+    set bbox [cell_box $cell]
+    place $cell $x $y
+    set bbox [cell_box $cell]
+
+    if {[llength $group] == 1} {
+        # shared diffusion: strips alternate drain and source from D0
+        if {$nf == 1} {
+            lassign [label_at $cell/D] x0 yc
+            lassign [label_at $cell/S] x1 -
+        } else {
+            lassign [label_at $cell/D0] x0 yc
+            lassign [label_at $cell/S1] x1 -
+        }
+        set pitch [expr {$x1 - $x0}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set pin [expr {$k % 2 ? "S" : "D"}]
+            terminal [expr {$x0 + $k * $pitch}] $yc [mos_net $first $pin] m2 \
+                [expr {$pin eq "D" ? "strap" : "up"}]
+        }
+        if {$nf >= 3} {
+            lassign [label_at $cell/D2] x2 -
+            if {abs($x2 - ($x0 + 2 * $pitch)) > 0.01} {
+                error "$cell: drain strips are not where expected"
+            }
+        }
+        # gate carried on metal2 left of the first strip, clear of the strip landings
+        lassign [label_at $cell/G] gx gy
+        rect m1 [expr {$gx - 0.18}] [expr {$gy - 0.08}] [expr {$gx + 0.18}] [expr {$gy + 0.6}]
+        square via1 $gx [expr {$gy + 0.45}] 0.1
+        set bar [expr {$gy + 0.45}]
+        rect m2 [expr {$x0 - 0.75}] [expr {$bar - 0.145}] [expr {$gx + 0.2}] [expr {$bar + 0.145}]
+        terminal [expr {$x0 - 0.5}] $bar [mos_net $first G] m2
+
+        # narrow single fingers: strip metal grown outwards to the minimum area
+        if {$nf == 1 && $finger_w < 0.8} {
+            set half [expr {max(0.0, (0.16 / ($finger_w - 0.06) - 0.2))}]
+            rect m2 [expr {$x0 - 0.1 - $half}] [expr {$yc - $finger_w / 2 + 0.03}] \
+                [expr {$x0 + 0.1}] [expr {$yc + $finger_w / 2 - 0.03}]
+            rect m2 [expr {$x1 - 0.1}] [expr {$yc - $finger_w / 2 + 0.03}] \
+                [expr {$x1 + 0.1 + $half}] [expr {$yc + $finger_w / 2 - 0.03}]
+        } elseif {$finger_w < 0.8} {
+            error "$cell: fingers under 0.8 um need their own metal2 fix"
+        }
+    } else {
+        for {set k 0} {$k < $nf} {incr k} {
+            set member [lindex $group $k]
+            foreach pin {D S G} {
+                lassign [label_at $cell/$pin$k] px py
+                set net [expr {$member eq "dummy" ? $bulk : [mos_net $member $pin]}]
+                terminal $px $py $net m2 [expr {$pin eq "D" ? "strap" : "up"}]
+            }
+        }
+    }
+    lassign [ring_corner $cell] rx ry
+    terminal $rx $ry $bulk m1
+    return $bbox
+}
+
+proc draw_resistor {name x y} {
+    global device_type device_nets device_w device_l device_nf
+    set nx $device_nf($name)
+    if {$nx % 2} {
+        error "$name: an odd segment count leaves one end at the bottom"
+    }
+    set segment [snap [expr {$device_l($name) / double($nx)}]]
+    if {abs($segment * $nx - $device_l($name)) > 0.001 * $device_l($name)} {
+        error "$name: segments do not add up to l"
+    }
+    box position ${x}um ${y}um
+    magic::gencell sg13g2::$device_type($name) $name w $device_w($name) l $segment nx $nx \
+        bar 0 guard 1
+    place $name $x $y
+    set bbox [cell_box $name]
+
+    # segments in series, joined alternately at the bottom and the top
+    for {set k 0} {$k < $nx - 1} {incr k} {
+        set end [expr {$k % 2 ? "R1" : "R2"}]
+        lassign [label_at $name/${end}_$k] ax ay
+        lassign [label_at $name/${end}_[expr {$k + 1}]] bx -
+        rect m2 $ax [expr {$ay - 0.15}] $bx [expr {$ay + 0.15}]
+    }
+    lassign $device_nets($name) plus minus bulk
+    lassign [label_at $name/R1_0] px py
+    terminal $px $py $plus head
+    lassign [label_at $name/R1_[expr {$nx - 1}]] px py
+    terminal $px $py $minus head
+    lassign [ring_corner $name] rx ry
+    terminal $rx $ry $bulk m1
+    return $bbox
+}
+
+# mim unit with both plates brought up to metal3 above its top edge
+proc draw_cap {name x y} {
+    global device_w device_l device_nets
+    box position ${x}um ${y}um
+    magic::gencell sg13g2::cap_cmim $name w $device_w($name) l $device_l($name)
+    place $name $x $y
+    set bbox [cell_box $name]
+    lassign $bbox x0 y0 x1 y1
+    lassign $device_nets($name) top bottom
+    set landing [expr {$y1 + 2.6}]
+
+    # bottom plate: metal5 tab at the left
+    set bx [expr {$x0 + 1.5}]
+    rect m5 [expr {$bx - 0.6}] [expr {$y1 - 1.0}] [expr {$bx + 0.6}] [expr {$landing + 0.6}]
+    square via4 $bx $landing 0.45
+    square m4 $bx $landing 0.6
+    square via3 $bx $landing 0.45
+    terminal $bx $landing $bottom m3
+
+    # top plate: topmetal1 tab from the plate's middle
+    set tx [expr {($x0 + $x1) / 2.0}]
+    rect m6 [expr {$tx - 1.0}] [expr {$y1 - 4.0}] [expr {$tx + 1.0}] [expr {$landing + 1.0}]
+    square via5 $tx $landing 0.45
+    square m5 $tx $landing 0.6
+    square via4 $tx $landing 0.45
+    square m4 $tx $landing 0.6
+    square via3 $tx $landing 0.45
+    terminal $tx $landing $top m3
+    return [list $x0 $y0 $x1 [expr {$landing + 1.0}]]
+}
+
+proc landing {x y kind} {
+    switch $kind {
+        m1 {
+            square m1 $x $y 0.2
+            square via1 $x $y 0.1
+            square m2 $x $y 0.2
+            square via2 $x $y 0.1
+        }
+        m2 {
+            square via2 $x $y 0.1
+        }
+        head {
+            square m2 $x $y 0.2
+            square via2 $x $y 0.1
+        }
+        m3 {}
+    }
+}
+
+if {[catch {
+    load ldo_core -silent
+    box values 0 0 0 0
+    units microns
+
+    # devices, row by row
+    set row_index 0
+    set x_start 0.0
+    set y 0.0
+    set row_tops {}
+    set row_bottoms {}
+    foreach row $rows {
+        lassign $row row_name entries
+        set x $x_start
+        set top $y
+        set row_bottom $y
+        if {[dict exists $straps $row_name]} {
+            set y [expr {$y + $strap_width + 2.0}]
+            set row_bottom $y
+        }
+        foreach entry $entries {
+            set first [lindex $entry 0]
+            if {$first eq "dummy"} {set first [lindex $entry 1]}
+            switch -glob $device_type($first) {
+                sg13_* {set bbox [draw_mos_group $entry $x $y]}
+                rppd - rhigh {set bbox [draw_resistor $first $x $y]}
+                cap_cmim {set bbox [draw_cap $first $x $y]}
+            }
+            set x [expr {[lindex $bbox 2] + ($device_type($first) eq "cap_cmim" ? $cap_gap : $gap)}]
+            set top [expr {max($top, [lindex $bbox 3])}]
+        }
+        lappend row_bottoms $row_bottom
+        lappend row_tops $top
+        set row_right($row_index) $x
+
+        # channel above the row: one metal4 track per net, in order of first use
+        set nets {}
+        foreach term $terminals {
+            lassign $term tx ty net kind direction index
+            if {$index == $row_index && $direction ne "strap" || $index == $row_index && ![dict exists $straps $row_name]} {
+                if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+            }
+        }
+        set ty [expr {$top + $channel_margin}]
+        foreach net $nets {
+            set w [width_of $net]
+            set track($row_index,$net) [expr {$ty + $w / 2.0}]
+            set ty [expr {$ty + $w + $track_space}]
+        }
+        set channel_nets($row_index) $nets
+        set y [expr {$ty + $channel_margin}]
+        incr row_index
+    }
+    set row_count $row_index
+    set y_top $y
+
+    # which channels each net reaches
+    set all_nets {}
+    for {set r 0} {$r < $row_count} {incr r} {
+        foreach net $channel_nets($r) {
+            lappend reach($net) $r
+            if {[lsearch -exact $all_nets $net] < 0} {lappend all_nets $net}
+        }
+    }
+    foreach {row_name net} $straps {
+        set r [lsearch -index 0 $rows $row_name]
+        lappend reach($net) strap$r
+        if {[lsearch -exact $all_nets $net] < 0} {lappend all_nets $net}
+    }
+
+    # spines for port nets and nets in more than one channel, left of the rows
+    set spine_nets {}
+    foreach net $all_nets {
+        if {[llength $reach($net)] > 1 || [lsearch -exact $ports $net] >= 0} {
+            lappend spine_nets $net
+        }
+    }
+    foreach net $ports {
+        if {[lsearch -exact $all_nets $net] < 0} {error "port $net has no terminal"}
+    }
+    set sx [expr {$x_start - $spine_margin}]
+    foreach net $spine_nets {
+        set w [width_of $net]
+        set spine($net) [expr {$sx - $w / 2.0}]
+        set sx [expr {$sx - $w - $track_space}]
+    }
+
+    # stubs: metal3 from each terminal to its track, checked for clashes in each channel
+    set stubs {}
+    set track_ends {}
+    foreach term $terminals {
+        lassign $term tx ty net kind direction r
+        set row_name [lindex $rows $r 0]
+        landing $tx $ty $kind
+        if {$direction eq "strap" && [dict exists $straps $row_name]} {
+            set strap_net [dict get $straps $row_name]
+            if {$net ne $strap_net} {error "drain on $net in the strap row"}
+            set yt [expr {[lindex $row_bottoms $r] - 2.0 - $strap_width / 2.0}]
+            set key strap$r
+        } else {
+            set yt $track($r,$net)
+            set key $r
+        }
+        set ylo [expr {min($ty, $yt) - 0.15}]
+        set yhi [expr {max($ty, $yt) + 0.15}]
+        rect m3 [expr {$tx - $stub_width / 2}] $ylo [expr {$tx + $stub_width / 2}] $yhi
+        square via3 $tx $yt 0.1
+        lappend stubs [list $tx $ylo $yhi $net]
+        dict lappend track_ends $key,$net $tx
+    }
+    set stubs [lsort -real -index 0 $stubs]
+    for {set i 0} {$i < [llength $stubs]} {incr i} {
+        lassign [lindex $stubs $i] xa ya0 ya1 na
+        for {set j [expr {$i + 1}]} {$j < [llength $stubs]} {incr j} {
+            lassign [lindex $stubs $j] xb yb0 yb1 nb
+            if {$xb - $xa >= $stub_pitch} break
+            if {$na ne $nb && $yb0 < $ya1 + 0.21 && $ya0 < $yb1 + 0.21} {
+                error "metal3 stubs of $na and $nb clash at x $xa"
+            }
+        }
+    }
+
+    # tracks, straps and spines
+    dict for {key xs} $track_ends {
+        lassign [split $key ,] r net
+        set xs [lsort -real $xs]
+        set x0 [expr {[lindex $xs 0] - 0.3}]
+        set x1 [expr {[lindex $xs end] + 0.3}]
+        if {[info exists spine($net)]} {
+            set x0 [expr {$spine($net) - [width_of $net] / 2.0}]
+        }
+        if {[string match strap* $r]} {
+            set yt [expr {[lindex $row_bottoms [string range $r 5 end]] - 2.0 - $strap_width / 2.0}]
+            set w $strap_width
+        } else {
+            set yt $track($r,$net)
+            set w [width_of $net]
+        }
+        rect m4 $x0 [expr {$yt - $w / 2.0}] $x1 [expr {$yt + $w / 2.0}]
+        if {[info exists spine($net)]} {
+            lappend spine_ys($net) $yt
+            set half [expr {[width_of $net] / 2.0}]
+            set vh [expr {min($half, $w / 2.0) - 0.1}]
+            square via3 $spine($net) $yt [expr {max(0.1, $vh)}]
+        }
+    }
+    set y_bottom -4.0
+    foreach net $spine_nets {
+        set half [expr {[width_of $net] / 2.0}]
+        set ys [lsort -real $spine_ys($net)]
+        set ylo [expr {[lindex $ys 0] - 1.0}]
+        if {[lsearch -exact $ports $net] >= 0} {
+            set ylo $y_bottom
+        }
+        rect m3 [expr {$spine($net) - $half}] $ylo [expr {$spine($net) + $half}] \
+            [expr {[lindex $ys end] + 1.0}]
+        if {[lsearch -exact $ports $net] >= 0} {
+            box values [snap [expr {$spine($net) - $half}]]um ${y_bottom}um \
+                [snap [expr {$spine($net) + $half}]]um [expr {$y_bottom + 1.0}]um
+            label $net c metal3
+            port make
+        }
+    }
+
+    select top cell
+    set bbox [box values]
+    puts "ldo_core: [format %.2f [expr {[lindex $bbox 2] - [lindex $bbox 0]}]] x\
+        [format %.2f [expr {[lindex $bbox 3] - [lindex $bbox 1]}]] um"
+    file mkdir $out_dir
+    gds write $out_dir/ldo_core.gds
+} message]} {
+    puts stderr "layout/core.tcl: $message"
+    exit 1
+}
+quit -noprompt
