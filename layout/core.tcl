@@ -28,14 +28,14 @@ set devices {
     XPF   sg13_lv_pmos {FL FBIN TAIL TAIL}          8    2    2
 
     XNSL  sg13_lv_nmos {FL VBNS SSL VSS}            2    4    2
-    XRSL  rppd         {SSL VSS VSS}                0.5  454  12
+    XRSL  rppd         {SSL VSS VSS}                0.5  454  6
     XNSR  sg13_lv_nmos {FR VBNS SSR VSS}            2    4    2
-    XRSR  rppd         {SSR VSS VSS}                0.5  454  12
+    XRSR  rppd         {SSR VSS VSS}                0.5  454  6
     XNHL  sg13_lv_nmos {FL VBNS SHL VSS}            12   4    2
-    XRHL  rppd         {SHL WHL VSS}                3    454  12
+    XRHL  rppd         {SHL WHL VSS}                3    454  6
     XNWL  sg13_hv_nmos {WHL HEAVY_H VSS VSS}        2    0.45 1
     XNHR  sg13_lv_nmos {FR VBNS SHR VSS}            12   4    2
-    XRHR  rppd         {SHR WHR VSS}                3    454  12
+    XRHR  rppd         {SHR WHR VSS}                3    454  6
     XNWR  sg13_hv_nmos {WHR HEAVY_H VSS VSS}        2    0.45 1
 
     XNCL  sg13_hv_nmos {DL VBNC FL VSS}             4    1    2
@@ -51,16 +51,16 @@ set devices {
     XPRS  sg13_hv_pmos {VBNC IB_EA VRECT VRECT}     1.6  2    1
     XNRC  sg13_hv_nmos {VBNC VBNC VBNS VSS}         0.5  1    1
     XNRS  sg13_lv_nmos {VBNS VBNS SRS VSS}          0.5  4    1
-    XRRS  rppd         {SRS VSS VSS}                0.5  1816 46
+    XRRS  rppd         {SRS VSS VSS}                0.5  1816 24
 
     XPBP  sg13_hv_pmos {VBP VBP VRECT VRECT}        0.5  10   1
     XNBC  sg13_hv_nmos {VBP VBNC SBC VSS}           1    1    1
     XNBS  sg13_lv_nmos {SBC VBNS SBS VSS}           0.5  4    1
-    XRBS  rppd         {SBS VSS VSS}                0.5  1816 46
+    XRBS  rppd         {SBS VSS VSS}                0.5  1816 24
 
     XNXC  sg13_hv_nmos {VRECT VBNC VFX VSS}         4    1    1
     XNXS  sg13_lv_nmos {VFX VBNS SXS VSS}           2    4    1
-    XRXS  rppd         {SXS WXS VSS}                0.5  454  12
+    XRXS  rppd         {SXS WXS VSS}                0.5  454  6
     XNXW  sg13_hv_nmos {WXS HEAVY_H VSS VSS}        1    0.45 1
 
     XCC1  cap_cmim     {VOUT FR}                    30   30   1
@@ -83,7 +83,8 @@ set devices {
 # rows from the bottom up; a braced group is one generator call whose fingers
 # alternate between the devices named, and dummy fingers are tied to the group's bulk
 set rows {
-    {caps {XCM1 XCC1 XCN1 XCL1 XCL2 XCN2 XCC2 XCM2}}
+    {caps_lower {XCM1 XCC1 XCN1 XCL1}}
+    {caps_upper {XCL2 XCN2 XCC2 XCM2}}
     {resistors {XRRS XRBS XRSL XRSR XRXS XRHL XRHR XRPL XRPR XRT}}
     {nmos {
         {XNHL XNHR XNHR XNHL} {XNSL XNSR XNSR XNSL} {XNCL XNCR XNCR XNCL}
@@ -157,6 +158,15 @@ proc place {name x y} {
     select clear
 }
 
+# the rail goes outermost with ground beside it, away from the high-impedance nodes
+proc rail_last {nets} {
+    set order {}
+    foreach net {VOUT VSS VRECT} {
+        if {[lsearch -exact $nets $net] >= 0} {lappend order $net}
+    }
+    return [concat [lsearch -all -inline -not -regexp $nets {^(VOUT|VSS|VRECT)$}] $order]
+}
+
 proc width_of {value} {
     global wide_nets wide_width track_width
     if {[lsearch -exact $wide_nets $value] >= 0} {
@@ -174,7 +184,11 @@ proc terminal {x y net kind {direction up}} {
 }
 
 # device table lookup
+set cap_max 0.0
 foreach {name type nets w l nf} $devices {
+    if {$type eq "cap_cmim"} {
+        set cap_max [expr {max($cap_max, $w, $l)}]
+    }
     set device_type($name) $type
     set device_nets($name) $nets
     set device_w($name) $w
@@ -395,7 +409,13 @@ if {[catch {
             switch -glob $device_type($first) {
                 sg13_* {set bbox [draw_mos_group $entry $x $y]}
                 rppd - rhigh {set bbox [draw_resistor $first $x $y]}
-                cap_cmim {set bbox [draw_cap $first $x $y]}
+                cap_cmim {
+                    # mim units sit centred on a common pitch, so that the upper and lower
+                    # rows form columns
+                    draw_cap $first [expr {$x + ($cap_max - $device_w($first)) / 2.0}] \
+                        [expr {$y + ($cap_max - $device_l($first)) / 2.0}]
+                    set bbox [list $x $y [expr {$x + $cap_max + 1.2}] [expr {$y + $cap_max + 4.8}]]
+                }
             }
             set x [expr {[lindex $bbox 2] + ($device_type($first) eq "cap_cmim" ? $cap_gap : $gap)}]
             set top [expr {max($top, [lindex $bbox 3])}]
@@ -413,7 +433,7 @@ if {[catch {
             }
         }
         set ty [expr {$top + $channel_margin}]
-        foreach net $nets {
+        foreach net [rail_last $nets] {
             set w [width_of $net]
             set track($row_index,$net) [expr {$ty + $w / 2.0}]
             set ty [expr {$ty + $w + $track_space}]
@@ -450,7 +470,7 @@ if {[catch {
         if {[lsearch -exact $all_nets $net] < 0} {error "port $net has no terminal"}
     }
     set sx [expr {$x_start - $spine_margin}]
-    foreach net $spine_nets {
+    foreach net [rail_last $spine_nets] {
         set w [width_of $net]
         set spine($net) [expr {$sx - $w / 2.0}]
         set sx [expr {$sx - $w - $track_space}]
@@ -458,6 +478,7 @@ if {[catch {
 
     # stubs: metal3 from each terminal to its track, checked for clashes in each channel
     set stubs {}
+    set strap_vias {}
     set track_ends {}
     foreach term $terminals {
         lassign $term tx ty net kind direction r
@@ -475,9 +496,20 @@ if {[catch {
         set ylo [expr {min($ty, $yt) - 0.15}]
         set yhi [expr {max($ty, $yt) + 0.15}]
         rect m3 [expr {$tx - $stub_width / 2}] $ylo [expr {$tx + $stub_width / 2}] $yhi
-        square via3 $tx $yt 0.1
+        if {[string match strap* $key]} {
+            lappend strap_vias [list $tx $yt]
+        } else {
+            square via3 $tx $yt 0.1
+        }
         lappend stubs [list $tx $ylo $yhi $net]
         dict lappend track_ends $key,$net $tx
+    }
+
+    # one via a drain strip onto the strap
+    set count [llength $strap_vias]
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $strap_vias $k] vx vy
+        square via3 $vx $vy 0.1
     }
     set stubs [lsort -real -index 0 $stubs]
     for {set i 0} {$i < [llength $stubs]} {incr i} {
@@ -508,6 +540,11 @@ if {[catch {
             set w [width_of $net]
         }
         rect m4 $x0 [expr {$yt - $w / 2.0}] $x1 [expr {$yt + $w / 2.0}]
+        if {![info exists labelled($net)] && [lsearch -exact $ports $net] < 0} {
+            # inner nets keep their schematic names in the extracted netlist for the benches' probes
+            label $net c metal4
+            set labelled($net) 1
+        }
         if {[info exists spine($net)]} {
             lappend spine_ys($net) $yt
             set half [expr {[width_of $net] / 2.0}]

@@ -1,6 +1,6 @@
-"""Render a GDS to a PNG with KLayout's layout view (no display needed)."""
-
 import argparse
+import struct
+import zlib
 
 import klayout.db as db
 import klayout.lay as lay
@@ -20,12 +20,24 @@ LAYERS = [
 ]
 
 
+def tag_png(path, text):
+    with open(path, "rb") as stream:
+        data = stream.read()
+    body = b"Comment\0" + text.encode("latin-1")
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body
+    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + body) & 0xFFFFFFFF)
+    # after the 8-byte signature and the 25-byte IHDR chunk
+    with open(path, "wb") as stream:
+        stream.write(data[:33] + chunk + data[33:])
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=1200)
     parser.add_argument("--box", type=float, nargs=4, metavar=("X0", "Y0", "X1", "Y1"))
+    parser.add_argument("--note", help="text stored in the PNG")
     args = parser.parse_args()
 
     view = lay.LayoutView()
@@ -52,6 +64,8 @@ def main():
     view.zoom_box(box)
     height = int(args.width * box.height() / box.width())
     view.save_image_with_options(args.png, args.width, height, 0, 0, 0, box, False)
+    if args.note:
+        tag_png(args.png, args.note)
     print(f"{args.png}: {args.width} x {height} pixels")
 
 
