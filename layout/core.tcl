@@ -428,14 +428,18 @@ if {[catch {
         set nets {}
         foreach term $terminals {
             lassign $term tx ty net kind direction index
-            if {$index == $row_index && $direction ne "strap" || $index == $row_index && ![dict exists $straps $row_name]} {
+            if {$index == $row_index && !($direction eq "strap" && [dict exists $straps $row_name])} {
                 if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
             }
         }
         set ty [expr {$top + $channel_margin}]
         foreach net [rail_last $nets] {
             set w [width_of $net]
+            if {[dict exists $straps $row_name] && $w > $track_width} {
+                set w $strap_width
+            }
             set track($row_index,$net) [expr {$ty + $w / 2.0}]
+            set track_w($row_index,$net) $w
             set ty [expr {$ty + $w + $track_space}]
         }
         set channel_nets($row_index) $nets
@@ -537,7 +541,7 @@ if {[catch {
             set w $strap_width
         } else {
             set yt $track($r,$net)
-            set w [width_of $net]
+            set w $track_w($r,$net)
         }
         rect m4 $x0 [expr {$yt - $w / 2.0}] $x1 [expr {$yt + $w / 2.0}]
         if {![info exists labelled($net)] && [lsearch -exact $ports $net] < 0} {
