@@ -104,6 +104,10 @@ set straps {pass VOUT}
 set ports {VRECT VSS VOUT FBIN VREF IB_EA EN LIGHT_H}
 set wide_nets {VRECT VSS VOUT}
 
+# high-impedance nets get a grounded track or spine on each side, because the control
+# and bias lines beside them ride on the rail
+set shielded {FBIN VREF FR FL CX CY}
+
 # geometry in um
 set gap 2.5
 set wide_width 2.0
@@ -165,6 +169,20 @@ proc rail_last {nets} {
         if {[lsearch -exact $nets $net] >= 0} {lappend order $net}
     }
     return [concat [lsearch -all -inline -not -regexp $nets {^(VOUT|VSS|VRECT)$}] $order]
+}
+
+proc with_shields {nets} {
+    global shielded
+    set order {}
+    foreach net $nets {
+        if {[lsearch -exact $shielded $net] >= 0} {
+            if {[lindex $order end] ne "shield"} {lappend order shield}
+            lappend order $net shield
+        } else {
+            lappend order $net
+        }
+    }
+    return $order
 }
 
 proc width_of {value} {
@@ -433,7 +451,13 @@ if {[catch {
             }
         }
         set ty [expr {$top + $channel_margin}]
-        foreach net [rail_last $nets] {
+        set shield_ys($row_index) {}
+        foreach net [with_shields [rail_last $nets]] {
+            if {$net eq "shield"} {
+                lappend shield_ys($row_index) [expr {$ty + $track_width / 2.0}]
+                set ty [expr {$ty + $track_width + $track_space}]
+                continue
+            }
             set w [width_of $net]
             if {[dict exists $straps $row_name] && $w > $track_width} {
                 set w $strap_width
@@ -474,7 +498,13 @@ if {[catch {
         if {[lsearch -exact $all_nets $net] < 0} {error "port $net has no terminal"}
     }
     set sx [expr {$x_start - $spine_margin}]
-    foreach net [rail_last $spine_nets] {
+    set shield_xs {}
+    foreach net [with_shields [rail_last $spine_nets]] {
+        if {$net eq "shield"} {
+            lappend shield_xs [expr {$sx - $track_width / 2.0}]
+            set sx [expr {$sx - $track_width - $track_space}]
+            continue
+        }
         set w [width_of $net]
         set spine($net) [expr {$sx - $w / 2.0}]
         set sx [expr {$sx - $w - $track_space}]
@@ -557,6 +587,31 @@ if {[catch {
         }
     }
     set y_bottom -4.0
+
+    # shields: channel tracks from the ground spine across the row, and spines over the
+    # whole height, each tied down wherever it crosses a ground track
+    set ground_ys {}
+    for {set r 0} {$r < $row_count} {incr r} {
+        set half [expr {$track_width / 2.0}]
+        foreach ys $shield_ys($r) {
+            rect m4 [expr {$spine(VSS) - [width_of VSS] / 2.0}] [expr {$ys - $half}] \
+                $row_right($r) [expr {$ys + $half}]
+            square via3 $spine(VSS) $ys 0.1
+            lappend spine_ys(VSS) $ys
+            lappend ground_ys $ys
+        }
+        if {[info exists track($r,VSS)]} {
+            lappend ground_ys $track($r,VSS)
+        }
+    }
+    foreach xs $shield_xs {
+        rect m3 [expr {$xs - $track_width / 2.0}] $y_bottom [expr {$xs + $track_width / 2.0}] \
+            [expr {$y_top - $channel_margin}]
+        foreach ys $ground_ys {
+            square via3 $xs $ys 0.1
+        }
+    }
+
     foreach net $spine_nets {
         set half [expr {[width_of $net] / 2.0}]
         set ys [lsort -real $spine_ys($net)]
