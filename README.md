@@ -104,14 +104,17 @@ signoff/, then the list of open items):
 
     make test
 
-Both commands set up their own Python environment under build/ first. The
-cold start from an empty rail is `make coldstart`, which rewrites
-runs/coldstart.txt.
+Both commands set up their own Python environment under build/ first, and
+`make test` draws the regulator core before it runs sign-off. `make layout`
+draws the core alone (build/layout/ldo_core.gds), and `make layout-png`
+redraws its picture in doc/. The cold start from an empty rail is
+`make coldstart`, which rewrites runs/coldstart.txt.
 
 ## Tools
 
-The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make,
-Python 3 with venv, and the sign-off command `signoff`, which judges every
+The project needs ngspice and Magic with the IHP SG13G2 kit under
+`$PDK_ROOT`, KLayout's Python module (in the interpreter named by
+`$PYTHON_EXE`), GNU make, Python 3 with venv, and the sign-off command `signoff`, which judges every
 figure against the specification. Only its last line `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failed item is listed in signoff/pending,
 which is the one list of what is not met or not built yet.
@@ -122,8 +125,9 @@ which is the one list of what is not met or not built yet.
 |---|---|
 | spice/ | one hand-written subcircuit per block (rect, ibias, pgood, ldo_core, ldo, rhorail) and the board model match915 |
 | bench/ | plain ngspice testbenches, one per figure group |
+| layout/ | the Magic script that draws the regulator core, the resistor implant-block step and the picture script |
 | python/rhorail/ | the loop-gain extractor and the rectifier's zero-slope arithmetic |
-| tests/ | pytest tests of the Python code; test inputs the project writes go in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| tests/ | pytest tests of the Python code, and planted faults under tests/faults/; test inputs the project writes go in tests/cases/ |
+| signoff/ | the sign-off configurations (models, and the drawn core), the locked limits and the pending list |
+| doc/ | design review, design failures and the core's layout |
 | runs/ | committed records of long runs |
