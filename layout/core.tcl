@@ -1,6 +1,5 @@
-# ldo_core drawn from the kit's device generators, run by make layout in magic batch mode.
-# every device terminal rises on metal3 to a metal4 track of its net in the channel above its
-# row, and nets that reach more than one channel, or a port, join on a metal3 spine at the left.
+# every terminal rises on metal3 to a metal4 track of its net in the channel above its row;
+# nets that reach more than one channel, and the ports, join on metal3 spines at the left
 
 set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 
@@ -260,7 +259,6 @@ proc draw_mos_group {group x y} {
         magic::gencell sg13g2::$type $cell w [snap $finger_w] l $l nf $nf guard 1 \
             conn_gates 0 doverlap 0
     }
-    set bbox [cell_box $cell]
     place $cell $x $y
     set bbox [cell_box $cell]
 
@@ -304,6 +302,9 @@ proc draw_mos_group {group x y} {
             error "$cell: fingers under 0.8 um need their own metal2 fix"
         }
     } else {
+        if {$finger_w < 1.0} {
+            error "$cell: split fingers under 1 um fall short of the metal2 area"
+        }
         for {set k 0} {$k < $nf} {incr k} {
             set member [lindex $group $k]
             foreach pin {D S G} {
