@@ -37,27 +37,34 @@ set devices {
     XRHR  rppd         {SHR WHR VSS}                3    454  6
     XNWR  sg13_hv_nmos {WHR HEAVY_H VSS VSS}        2    0.45 1
 
-    XNCL  sg13_hv_nmos {DL VBNC FL VSS}             4    1    2
-    XNCR  sg13_hv_nmos {GATE VBNC FR VSS}           4    1    2
+    XNCL  sg13_hv_nmos {DL VBNC FL VSS}             12   1    2
+    XNCR  sg13_hv_nmos {GATE VBNC FR VSS}           12   1    2
 
     XRPL  rppd         {VRECT PSL VSS}              0.5  59   2
-    XPLL  sg13_hv_pmos {PCL DL PSL VRECT}           20   1    2
-    XPCL  sg13_hv_pmos {DL VBP PCL VRECT}           10   1    2
+    XPLL  sg13_lv_pmos {PCL DL PSL VRECT}           16   2    2
+    XPCL  sg13_hv_pmos {DL VBP PCL PCL}             20   0.5  2
     XRPR  rppd         {VRECT PSR VSS}              0.5  59   2
-    XPLR  sg13_hv_pmos {PCR DL PSR VRECT}           20   1    2
-    XPCR  sg13_hv_pmos {GATE VBP PCR VRECT}         10   1    2
+    XPLR  sg13_lv_pmos {PCR DL PSR VRECT}           16   2    2
+    XPCR  sg13_hv_pmos {GATE VBP PCR PCR}           20   0.5  2
 
-    XPRS  sg13_hv_pmos {VBNC IB_EA VRECT VRECT}     1.6  2    1
-    XNRC  sg13_hv_nmos {VBNC VBNC VBNS VSS}         0.5  1    1
+    XPNS  sg13_hv_pmos {VBNS IB_EA VRECT VRECT}     1.6  2    1
     XNRS  sg13_lv_nmos {VBNS VBNS SRS VSS}          0.5  4    1
     XRRS  rppd         {SRS VSS VSS}                0.5  1816 24
 
-    XPBP  sg13_hv_pmos {VBP VBP VRECT VRECT}        0.5  10   1
-    XNBC  sg13_hv_nmos {VBP VBNC SBC VSS}           1    1    1
-    XNBS  sg13_lv_nmos {SBC VBNS SBS VSS}           0.5  4    1
-    XRBS  rppd         {SBS VSS VSS}                0.5  1816 24
+    XPRS  sg13_hv_pmos {VBNC IB_EA VRECT VRECT}     1.6  2    1
+    XNRC  sg13_hv_nmos {VBNC VBNC SRC VSS}          0.5  8    1
+    XRRC  rppd         {SRC VSS VSS}                0.5  3800 50
 
-    XNXC  sg13_hv_nmos {VRECT VBNC VFX VSS}         4    1    1
+    XPRH  sg13_hv_pmos {VBH IB_EA VRECT VRECT}      1    2    1
+    XNBM  sg13_hv_nmos {VBH VBH VSS VSS}            1    4    1
+    XRBP  rppd         {VRECT PBR VSS}              0.5  472  6
+    XPBL  sg13_lv_pmos {PBL PBL PBR VRECT}          20   2    2
+    XPBP  sg13_hv_pmos {VBP VBP PBL PBL}            25   0.5  2
+    XNBS  sg13_hv_nmos {VBP VBH VSS VSS}            0.6  4    1
+    XNBH  sg13_hv_nmos {VBP VBH WBH VSS}            3.8  4    1
+    XNBW  sg13_hv_nmos {WBH HEAVY_H VSS VSS}        1    0.45 1
+
+    XNXC  sg13_hv_nmos {VRECT VBNC VFX VSS}         12   1    2
     XNXS  sg13_lv_nmos {VFX VBNS SXS VSS}           2    4    1
     XRXS  rppd         {SXS WXS VSS}                0.5  454  6
     XNXW  sg13_hv_nmos {WXS HEAVY_H VSS VSS}        1    0.45 1
@@ -76,29 +83,35 @@ set devices {
     XNCY  sg13_hv_nmos {CY LIGHT_H FL VSS}          1    0.45 1
     XNCQ  sg13_hv_nmos {CY HEAVY_H VFX VSS}         1    0.45 1
 
-    XPP   sg13_hv_pmos {VOUT GATE VRECT VRECT}      100  0.4  10
+    XRD   rppd         {GATE GD VSS}                0.5  288  4
+    XCD1  cap_cmim     {GD VRECT}                   21   21   1
+    XCD2  cap_cmim     {GD VRECT}                   21   21   1
+    XRH   rppd         {GATE GH VSS}                0.5  77   2
+    XCH   cap_cmim     {GH NH}                      18   18   1
+    XPSW  sg13_hv_pmos {NH LIGHT_H VRECT VRECT}     4    0.4  1
+
+    XPP   sg13_hv_pmos {VOUT GATE VRECT VRECT}      200  0.4  20
 }
 
 # rows from the bottom up; a braced group is one generator call whose fingers
 # alternate between the devices named, and dummy fingers are tied to the group's bulk
 set rows {
-    {caps_lower {XCM1 XCC1 XCN1 XCL1}}
-    {caps_upper {XCL2 XCN2 XCC2 XCM2}}
-    {resistors {XRRS XRBS XRSL XRSR XRXS XRHL XRHR XRPL XRPR XRT}}
+    {caps_lower {XCM1 XCC1 XCN1 XCL1 XCD1 XCH}}
+    {caps_upper {XCL2 XCN2 XCC2 XCM2 XCD2}}
+    {resistors {XRRC XRRS XRSL XRSR XRXS XRHL XRHR XRBP XRD XRH XRPL XRPR XRT}}
     {nmos {
         {XNHL XNHR XNHR XNHL} {XNSL XNSR XNSR XNSL} {XNCL XNCR XNCR XNCL}
-        XNWL XNWR XNXW XNXC XNXS XNRC XNRS XNBC XNBS
+        XNWL XNWR XNXW XNXC XNXS XNRC XNRS XNBM XNBS XNBH XNBW
         XNCX XNCY XNCP XNCQ XNENI XNHV1 XNHV2
     }}
     {pmos {
-        {dummy XPR XPF XPF XPR dummy} {XPLL XPLR XPLR XPLL} {XPCL XPCR XPCR XPCL}
-        XPT2 XPT1 XPTS XPTE XPB XPRS XPBP XPOFF XPENI XPHV1 XPHV2
+        {dummy XPR XPF XPF XPR dummy} {XPLL XPLR XPLR XPLL} XPCL XPCR XPBL XPBP
+        XPT2 XPT1 XPTS XPTE XPB XPNS XPRS XPRH XPOFF XPENI XPHV1 XPHV2 XPSW XPP
     }}
-    {pass {XPP}}
 }
 
-# nets whose drain terminals drop to a strap under the row instead of rising
-set straps {pass VOUT}
+# drains on this net drop to a strap under the row instead of rising
+set straps {pmos VOUT}
 
 set ports {VRECT VSS VOUT FBIN VREF IB_EA EN LIGHT_H}
 set wide_nets {VRECT VSS VOUT}
@@ -182,6 +195,12 @@ proc with_shields {nets} {
         }
     }
     return $order
+}
+
+proc dropped {row_name net direction} {
+    global straps
+    return [expr {$direction eq "strap" && [dict exists $straps $row_name]
+                  && [dict get $straps $row_name] eq $net}]
 }
 
 proc width_of {value} {
@@ -447,7 +466,7 @@ if {[catch {
         set nets {}
         foreach term $terminals {
             lassign $term tx ty net kind direction index
-            if {$index == $row_index && !($direction eq "strap" && [dict exists $straps $row_name])} {
+            if {$index == $row_index && ![dropped $row_name $net $direction]} {
                 if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
             }
         }
@@ -519,9 +538,7 @@ if {[catch {
         lassign $term tx ty net kind direction r
         set row_name [lindex $rows $r 0]
         landing $tx $ty $kind
-        if {$direction eq "strap" && [dict exists $straps $row_name]} {
-            set strap_net [dict get $straps $row_name]
-            if {$net ne $strap_net} {error "drain on $net in the strap row"}
+        if {[dropped $row_name $net $direction]} {
             set yt [expr {[lindex $row_bottoms $r] - 2.0 - $strap_width / 2.0}]
             set key strap$r
         } else {
