@@ -94,19 +94,20 @@ set devices {
 }
 
 # rows from the bottom up; a braced group is one generator call whose fingers
-# alternate between the devices named, and dummy fingers are tied to the group's bulk
+# alternate between the devices named, and dummy fingers are tied to the group's bulk.
+# the damping network sits at the left ends, next to the spines, to keep its nodes short
 set rows {
-    {caps_lower {XCM1 XCC1 XCN1 XCL1 XCD1 XCH}}
-    {caps_upper {XCL2 XCN2 XCC2 XCM2 XCD2}}
-    {resistors {XRRC XRRS XRSL XRSR XRXS XRHL XRHR XRBP XRD XRH XRPL XRPR XRT}}
+    {caps_lower {XCD1 XCH XCM1 XCC1 XCN1 XCL1}}
+    {caps_upper {XCD2 space XCL2 XCN2 XCC2 XCM2}}
+    {resistors {XRD XRH XRRC XRRS XRSL XRSR XRXS XRHL XRHR XRBP XRPL XRPR XRT}}
     {nmos {
         {XNHL XNHR XNHR XNHL} {XNSL XNSR XNSR XNSL} {XNCL XNCR XNCR XNCL}
         XNWL XNWR XNXW XNXC XNXS XNRC XNRS XNBM XNBS XNBH XNBW
         XNCX XNCY XNCP XNCQ XNENI XNHV1 XNHV2
     }}
     {pmos {
-        {dummy XPR XPF XPF XPR dummy} {XPLL XPLR XPLR XPLL} XPCL XPCR XPBL XPBP
-        XPT2 XPT1 XPTS XPTE XPB XPNS XPRS XPRH XPOFF XPENI XPHV1 XPHV2 XPSW XPP
+        XPSW {dummy XPR XPF XPF XPR dummy} {XPLL XPLR XPLR XPLL} XPCL XPCR XPBL XPBP
+        XPT2 XPT1 XPTS XPTE XPB XPNS XPRS XPRH XPOFF XPENI XPHV1 XPHV2 XPP
     }}
 }
 
@@ -119,6 +120,10 @@ set wide_nets {VRECT VSS VOUT}
 # high-impedance nets get a grounded track or spine on each side, because the control
 # and bias lines beside them ride on the rail
 set shielded {FBIN VREF FR FL CX CY}
+
+# the damping network's inner nodes must couple to the rail, not to ground, so their tracks
+# and spines go outside the rail's
+set rail_side {GD GH NH}
 
 # geometry in um
 set gap 2.5
@@ -174,13 +179,19 @@ proc place {name x y} {
     select clear
 }
 
-# the rail goes outermost with ground beside it, away from the high-impedance nodes
+# the rail goes outside the signals with ground beside it, away from the high-impedance nodes
 proc rail_last {nets} {
+    global rail_side
+    set outer [concat VOUT VSS VRECT $rail_side]
+    set inner {}
     set order {}
-    foreach net {VOUT VSS VRECT} {
+    foreach net $nets {
+        if {[lsearch -exact $outer $net] < 0} {lappend inner $net}
+    }
+    foreach net $outer {
         if {[lsearch -exact $nets $net] >= 0} {lappend order $net}
     }
-    return [concat [lsearch -all -inline -not -regexp $nets {^(VOUT|VSS|VRECT)$}] $order]
+    return [concat $inner $order]
 }
 
 proc with_shields {nets} {
@@ -442,6 +453,10 @@ if {[catch {
             set row_bottom $y
         }
         foreach entry $entries {
+            if {$entry eq "space"} {
+                set x [expr {$x + $cap_max + 1.2 + $cap_gap}]
+                continue
+            }
             set first [lindex $entry 0]
             if {$first eq "dummy"} {set first [lindex $entry 1]}
             switch -glob $device_type($first) {
