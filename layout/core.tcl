@@ -43,6 +43,7 @@ set devices {
     XRPL  rppd         {VRECT PSL VSS}              0.5  59   2
     XPLL  sg13_lv_pmos {PCL DL PSL VRECT}           16   2    2
     XPCL  sg13_hv_pmos {DL VBP PCL PCL}             20   0.5  2
+    XPCB  sg13_hv_pmos {DL DL PCL PCL}              2    0.5  1
     XRPR  rppd         {VRECT PSR VSS}              0.5  59   2
     XPLR  sg13_lv_pmos {PCR DL PSR VRECT}           16   2    2
     XPCR  sg13_hv_pmos {GATE VBP PCR PCR}           20   0.5  2
@@ -106,7 +107,7 @@ set rows {
         XNCX XNCY XNCP XNCQ XNENI XNHV1 XNHV2
     }}
     {pmos {
-        XPSW {dummy XPR XPF XPF XPR dummy} {XPLL XPLR XPLR XPLL} XPCL XPCR XPBL XPBP
+        XPSW {dummy XPR XPF XPF XPR dummy} {XPLL XPLR XPLR XPLL} XPCB XPCL XPCR XPBL XPBP
         XPT2 XPT1 XPTS XPTE XPB XPNS XPRS XPRH XPOFF XPENI XPHV1 XPHV2 XPP
     }}
 }
