@@ -478,7 +478,7 @@ if {[catch {
         lappend row_tops $top
         set row_right($row_index) $x
 
-        # channel above the row: one metal4 track per net, in order of first use
+        # channel above the row: one metal4 track per net
         set nets {}
         foreach term $terminals {
             lassign $term tx ty net kind direction index

@@ -1,9 +1,5 @@
-"""Add the implant blocks that Magic leaves out of poly resistors.
-
-Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, and the kit's
-LVS deck then drops the resistor. Both layers are drawn here over each resistor
-body (GatPoly and PolyRes of the generator's cell, grown and merged).
-"""
+"""Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so the kit's LVS drops
+them. Both layers are added here over each resistor body of the generator's cells."""
 
 import sys
 
