@@ -41,11 +41,10 @@ set devices {
     XNCR  sg13_hv_nmos {GATE VBNC FR VSS}           12   1    2
 
     XRPL  rppd         {VRECT PSL VSS}              0.5  59   2
-    XPLL  sg13_lv_pmos {PCL DL PSL VRECT}           16   2    2
+    XPLL  sg13_lv_pmos {PCL DL PSL PSL}             16   2    2
     XPCL  sg13_hv_pmos {DL VBP PCL PCL}             20   0.5  2
-    XPCB  sg13_hv_pmos {DL DL PCL PCL}              2    0.5  1
     XRPR  rppd         {VRECT PSR VSS}              0.5  59   2
-    XPLR  sg13_lv_pmos {PCR DL PSR VRECT}           16   2    2
+    XPLR  sg13_lv_pmos {PCR DL PSR PSR}             16   2    2
     XPCR  sg13_hv_pmos {GATE VBP PCR PCR}           20   0.5  2
 
     XPNS  sg13_hv_pmos {VBNS IB_EA VRECT VRECT}     1.6  2    1
@@ -55,11 +54,12 @@ set devices {
     XPRS  sg13_hv_pmos {VBNC IB_EA VRECT VRECT}     1.6  2    1
     XNRC  sg13_hv_nmos {VBNC VBNC SRC VSS}          0.5  8    1
     XRRC  rppd         {SRC VSS VSS}                0.5  3800 50
+    XCNC  cap_cmim     {VBNC VSS}                   26   26   1
 
     XPRH  sg13_hv_pmos {VBH IB_EA VRECT VRECT}      1    2    1
     XNBM  sg13_hv_nmos {VBH VBH VSS VSS}            1    4    1
     XRBP  rppd         {VRECT PBR VSS}              0.5  472  6
-    XPBL  sg13_lv_pmos {PBL PBL PBR VRECT}          20   2    2
+    XPBL  sg13_lv_pmos {PBL PBL PBR PBR}            20   2    2
     XPBP  sg13_hv_pmos {VBP VBP PBL PBL}            25   0.5  2
     XNBS  sg13_hv_nmos {VBP VBH VSS VSS}            0.6  4    1
     XNBH  sg13_hv_nmos {VBP VBH WBH VSS}            3.8  4    1
@@ -99,7 +99,7 @@ set devices {
 # the damping network sits at the left ends, next to the spines, to keep its nodes short
 set rows {
     {caps_lower {XCD1 XCH XCM1 XCC1 XCN1 XCL1}}
-    {caps_upper {XCD2 space XCL2 XCN2 XCC2 XCM2}}
+    {caps_upper {XCD2 XCNC XCL2 XCN2 XCC2 XCM2}}
     {resistors {XRD XRH XRRC XRRS XRSL XRSR XRXS XRHL XRHR XRBP XRPL XRPR XRT}}
     {nmos {
         {XNHL XNHR XNHR XNHL} {XNSL XNSR XNSR XNSL} {XNCL XNCR XNCR XNCL}
@@ -107,7 +107,7 @@ set rows {
         XNCX XNCY XNCP XNCQ XNENI XNHV1 XNHV2
     }}
     {pmos {
-        XPSW {dummy XPR XPF XPF XPR dummy} {XPLL XPLR XPLR XPLL} XPCB XPCL XPCR XPBL XPBP
+        XPSW {dummy XPR XPF XPF XPR dummy} XPLL XPLR XPCL XPCR XPBL XPBP
         XPT2 XPT1 XPTS XPTE XPB XPNS XPRS XPRH XPOFF XPENI XPHV1 XPHV2 XPP
     }}
 }
