@@ -79,14 +79,10 @@ signoff/pending with their figures.
 | pm_low_rail_heavy_max: Phase margin at a 1.4 V rail, heavy range, 200 uA load | at least 50 deg | 77.29 (vdd=1.4) | 77.288 (tt vdd=1.4) | met |
 | gm_low_rail_heavy_max: Gain margin at a 1.4 V rail, heavy range, 200 uA load | at least 10 dB | 28.72 (vdd=1.4) | 28.718 (tt vdd=1.4) | met |
 
-rail_40u is read as the rail where the storage's charge rate at 40 uA falls to
-zero, on the line through two short runs from 1.40 and 1.60 V presets (design
-review DR4). Both slopes are positive, so the rail lies above 1.6 V; the line
-is extrapolated far past the presets, so its value reads well above the real
-rail. A scratch run of the same rect deck at tt with presets of 2.60 and 3.00 V,
-which bracket the rail (slopes +11.6 and -12.1 kV/s), puts it at 2.80 V
-(schematic). The presets stay near the 1.4 V limit, where the judgement of the
-row has to be sharp.
+rail_40u is the rail at which the storage's charge rate at 40 uA falls to zero,
+interpolated between two preset runs whose slopes have opposite signs and whose
+means lie within 50 mV, found by a short search (design review DR20). It is
+never extrapolated.
 
 The cold start from an empty rail at tt (`make coldstart`, runs/coldstart.txt,
 schematic): power-good at 19.9 us, VOUT at 0.95 V at 21.6 us, lowest VRECT
@@ -107,8 +103,18 @@ signoff/, then the list of open items):
 Both commands set up their own Python environment under build/ first, and
 `make test` draws the regulator core before it runs sign-off. `make layout`
 draws the core alone (build/layout/ldo_core.gds), and `make layout-png`
-redraws its picture in doc/. The cold start from an empty rail is
-`make coldstart`, which rewrites runs/coldstart.txt.
+redraws its picture in doc/.
+
+Runs too long or too special for CI write committed records under runs/:
+
+| Target | Record | What it runs |
+|---|---|---|
+| make coldstart | runs/coldstart.txt | cold start from an empty rail at tt |
+| make headroom | runs/headroom.txt | VDS against saturation voltage of every core device at 1.4 V, ss, 0 C |
+| make passgate | runs/passgate.txt | loop broken at the pass gate by double injection, every corner and range |
+| make loop-crosscheck | runs/loop_crosscheck.txt | the margin rows' break against double injection at tt and slow |
+| make crossings | runs/crossings.txt | each block's shortest bench at the crossings of process, temperature, rail and passives |
+| make rail-light | runs/rail_light.txt | the rectifier's rail into 1 uA at every corner |
 
 ## Tools
 
@@ -124,9 +130,9 @@ which is the one list of what is not met or not built yet.
 | Path | Content |
 |---|---|
 | spice/ | one hand-written subcircuit per block (rect, ibias, pgood, ldo_core, ldo, rhorail) and the board model match915 |
-| bench/ | plain ngspice testbenches, one per figure group |
+| bench/ | plain ngspice testbenches, one per figure group, their search scripts and the generators of the headroom and stress decks |
 | layout/ | the Magic script that draws the regulator core, the resistor implant-block step and the picture script |
-| python/rhorail/ | the loop-gain extractor and the rectifier's zero-slope arithmetic |
+| python/rhorail/ | the loop-gain extractor, the double-injection formula, the rectifier's bracket search and the load-step measurement |
 | tests/ | pytest tests of the Python code, and planted faults under tests/faults/; test inputs the project writes go in tests/cases/ |
 | signoff/ | the sign-off configurations (models, and the drawn core), the locked limits and the pending list |
 | doc/ | design review, design failures and the core's layout |
