@@ -34,23 +34,7 @@ def read_case(folder, case):
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    failed = False
-    for case in loopgain.CASES:
-        try:
-            frequency, gain = read_case(folder, case)
-            result = loopgain.margins(frequency, gain, name=case)
-        except LoopError as error:
-            print(f"error: {error}", file=sys.stderr)
-            print(f"error: {error}")
-            failed = True
-            continue
-        print(f"ugf_{case}_hz = {result.crossover_hz:.6g}")
-        print(f"pm_{case} = {result.pm_deg:.3f}")
-        print(f"gm_{case} = {result.gm_db:.3f}")
-        if result.gm_is_bound:
-            print(f"note: gm_{case} is a bound, the gain at the sweep end, "
-                  "since the phase never reaches -180 deg in the sweep")
-    return 1 if failed else 0
+    return loopgain.report(loopgain.CASES, lambda case: (*read_case(folder, case), case))
 
 
 if __name__ == "__main__":

@@ -13,6 +13,8 @@ import sys
 
 import numpy as np
 
+from rhorail.wrdata import read_columns
+
 CASES = ("light_0", "light_mid", "light_full", "heavy_0", "heavy_mid", "heavy_full")
 STEP_S = 60e-6
 BEFORE_S = 1e-6
@@ -24,28 +26,7 @@ class StepError(Exception):
 
 
 def read_wave(path):
-    if not os.path.isfile(path):
-        raise StepError(f"{path}: no such file")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                if number == 1 and not rows:
-                    continue
-                raise StepError(f"{path}:{number}: not a number row: {line.strip()!r}")
-            if len(values) != 2:
-                raise StepError(f"{path}:{number}: expected time and voltage")
-            rows.append(values)
-    if len(rows) < 10:
-        raise StepError(f"{path}: no waveform data")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise StepError(f"{path}: non-finite values")
+    data = read_columns(path, 2, 10, StepError, "time and voltage")
     if np.any(np.diff(data[:, 0]) < 0):
         raise StepError(f"{path}: time must not fall")
     return data[:, 0], data[:, 1]

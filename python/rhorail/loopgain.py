@@ -10,6 +10,8 @@ import sys
 
 import numpy as np
 
+from rhorail.wrdata import read_columns
+
 CASES = ("light_0", "light_max", "heavy_0", "heavy_max")
 POINTS_PER_DECADE = 100
 DECADES_PAST_CROSSOVER = 2.0
@@ -28,29 +30,7 @@ class Margins:
 
 
 def read_sweep(path):
-    if not os.path.isfile(path):
-        raise LoopError(f"{path}: no such file")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                # only the first line may be the wrdata header
-                if number == 1 and not rows:
-                    continue
-                raise LoopError(f"{path}:{number}: not a number row: {line.strip()!r}")
-            if len(values) != 3:
-                raise LoopError(f"{path}:{number}: expected frequency, real, imaginary")
-            rows.append(values)
-    if len(rows) < 2:
-        raise LoopError(f"{path}: no sweep data")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise LoopError(f"{path}: non-finite values")
+    data = read_columns(path, 3, 2, LoopError, "frequency, real, imaginary")
     frequency = data[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise LoopError(f"{path}: frequency must be positive and rising")
@@ -129,14 +109,13 @@ def margins(frequency, loop_gain, name="loop"):
     return Margins(float(pm), float(gm), float(10 ** crossover), gm_is_bound)
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+def report(cases, read):
+    """Print each case's margins; read(case) gives frequency, loop gain and a name for errors."""
     failed = False
-    for case in CASES:
-        path = os.path.join(folder, f"loop_{case}.txt")
+    for case in cases:
         try:
-            frequency, loop_gain = read_sweep(path)
-            result = margins(frequency, loop_gain, name=path)
+            frequency, loop_gain, name = read(case)
+            result = margins(frequency, loop_gain, name=name)
         except LoopError as error:
             print(f"error: {error}", file=sys.stderr)
             print(f"error: {error}")
@@ -149,6 +128,16 @@ def main(argv):
             print(f"note: gm_{case} is a bound, the gain at the sweep end, "
                   "since the phase never reaches -180 deg in the sweep")
     return 1 if failed else 0
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+
+    def read(case):
+        path = os.path.join(folder, f"loop_{case}.txt")
+        return (*read_sweep(path), path)
+
+    return report(CASES, read)
 
 
 if __name__ == "__main__":
