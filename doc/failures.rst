@@ -166,6 +166,14 @@ Transient operating point stalled at a 1.4 V rail
    the core's bias nodes (bench/lib/core_nodeset.sp) and a DC iteration
    limit of 1000, Newton converges directly in under a second.
 
+Rejection bench stalled on the extracted core
+   At fast and a 1.4 V rail, Newton failed on the extracted core, whose
+   resistor segments leave many nodes that only capacitors and series
+   resistors hold, and the transient operating point that took over ran for
+   more than 10 minutes. A 1 Tohm shunt on every node (rshunt) lets Newton
+   converge directly; it moves the highest-impedance bias node by about
+   2 uV.
+
 Benches
 -------
 
