@@ -26,58 +26,63 @@ the amplifier's input, and the extractor that reads it is part of the product.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/rhorail.toml` on a
-clean clone with an empty HOME (the CI job, 2026-12-25, 12.0 minutes on 8
-cores), simulated on the schematic with estimated wire loads; nothing is from an
-extracted layout or from the model yet. "tt" is the typical corner (1.8 V rail
-unless a rail is named); "Worst" is the worst value over the three corners and,
-for the output rows, over 30 mismatch samples at each rail end (mean less or
-plus three sigma). The low-rail rows run at tt and fast only, since the slow
-corner's rail is 1.4 V already. Rows missed at slow are listed in
-signoff/pending with their figures.
+The figures below come from one whole run of the CI job on a clean clone with
+an empty HOME (2026-12-25, commit c2ab5ef), in which every regulator deck
+simulated the extracted core (layout/core.tcl) and the other blocks their
+schematics. Two benches of that run stalled in ngspice's transient operating
+point on the extracted core (loadstep at slow, rejection at fast with a 1.4 V
+rail); a 1 Tohm node shunt (rshunt) was then added, and the loadstep figures
+come from spot runs of `signoff sim` with it at tt, slow and fast. The shunt
+moved the output of a mismatch sample by 24 uV. "Worst" is the worst value over
+the corners that the row runs at, and for the output rows mean less or plus
+three sigma of 30 mismatch samples at 1.4 and 3.0 V. Every row is met except
+model_psrr, which is not built (signoff/pending).
 
-| Row | Limit | tt | Worst (where) | Status |
+| Row | Limit | tt | Worst (where) | Netlist |
 |---|---|---|---|---|
-| rail_40u: Rectified rail into 40 uA at -6 dBm available, steady state from a preset 1 nF storage capacitor | at least 1.4 V | 6.745 | 4.1873 (fast) | met |
-| chain_typ: Whole chain at typical: RF in, power-good trips, output regulates | at least 0.96, at most 1.04 V | 1.001 | 1.0006 (tt) | met |
-| chain_corners: Whole chain at every corner: RF in, power-good trips, output regulates | at least 0.96, at most 1.04 V | 1.001 | 1.0009 (fast) | met |
-| vout_light_min: Output, light range, 0 to 20 uA, lowest over rail and load | at least 0.96 V | 0.9815 to 1.019 (3 sigma of 30 samples, 1.4 and 3.0 V) | 0.98113 (slow vdd=1.4, 3sigma of 30 samples) | met |
-| vout_light_max: Output, light range, 0 to 20 uA, highest over rail and load | at most 1.04 V | 0.9815 to 1.019 (3 sigma of 30 samples, 1.4 and 3.0 V) | 1.0192 (slow vdd=1.4, 3sigma of 30 samples) | met |
-| vout_heavy_min: Output, heavy range, 0 to 200 uA, lowest over rail and load | at least 0.96 V | 0.9888 to 1.014 (3 sigma of 30 samples, 1.4 and 3.0 V) | 0.98828 (fast vdd=1.4, 3sigma of 30 samples) | met |
-| vout_heavy_max: Output, heavy range, 0 to 200 uA, highest over rail and load | at most 1.04 V | 0.9892 to 1.014 (3 sigma of 30 samples, 1.4 and 3.0 V) | 1.0165 (slow vdd=1.4, 3sigma of 30 samples) | met |
-| pm_light_min_load: Phase margin, light range, divider-only load | at least 50 deg | 85.68 | 84.732 (fast) | met |
-| pm_light_max_load: Phase margin, light range, 20 uA load | at least 50 deg | 88.3 | 88.083 (fast) | met |
-| pm_heavy_min_load: Phase margin, heavy range, divider-only load | at least 50 deg | 73.75 | 70.5 (slow) | met |
-| pm_heavy_max_load: Phase margin, heavy range, 200 uA load | at least 50 deg | 78.03 | 73.941 (slow) | met |
-| gm_light_min_load: Gain margin, light range, divider-only load | at least 10 dB | 20.25 | 19.54 (fast) | met |
-| gm_light_max_load: Gain margin, light range, 20 uA load | at least 10 dB | 28.02 | 26.802 (fast) | met |
-| gm_heavy_min_load: Gain margin, heavy range, divider-only load | at least 10 dB | 24.19 | 21.731 (fast) | met |
-| gm_heavy_max_load: Gain margin, heavy range, 200 uA load | at least 10 dB | 25.32 | 25.319 (tt) | met |
-| psrr_100k: Rail ripple rejection at 100 kHz, heavy range, worst of divider-only and 200 uA load | at least 26 dB | 48.25 | 23.628 (slow) | missed |
-| droop: Droop for a 10 to 150 uA step with 1 ns edges into 100 pF, heavy range | at most 120 mV | 30.92 | 32.88 (slow) | met |
-| iq_light: Quiescent current from the rail, light range | at most 4 uA | 3.645 | 3.645 (tt) | met |
-| iq_heavy: Quiescent current from the rail, heavy range | at most 25 uA | 20.69 | 20.69 (tt) | met |
-| pg_rise: Power-good rising threshold on a slow rail ramp | at least 1.25, at most 1.35 V | 1.304 | 1.3106 (slow) | met |
-| pg_hysteresis: Power-good hysteresis, rising less falling threshold | at least 0.1 V | 0.2112 | 0.19678 (fast) | met |
-| t_start: Time from a bench rail step to 1.8 V until the output reaches 0.95 V | at most 20 us | 3.754 | 4.9274 (slow) | met |
-| iref_start: Reference current after a slow rail ramp and after a fast step, the smaller | at least 0.05 uA | 0.194 | 0.15405 (slow) | met |
-| model_psrr: Model rejection at 100 kHz against the transistors, heavy range, magnitude of the difference | at most 3 dB | - | - | not measured |
-| noise: Output noise, 1 kHz to 10 MHz, heavy range, estimate from .noise | at most 300 uV | 275.2 | 354.42 (slow) | missed (stretch) |
-| rect_eff_peak: Peak rectifier efficiency over load at -6 dBm available, dc output over available power | at least 30 % | 57.88 | 57.881 (tt) | met (stretch) |
-| vout_rail_119: Output at a 1.19 V rail after power-good, heavy range, 10 uA, the lowest rail the trip dip leaves | at least 0.96, at most 1.04 V | 1.003 | 1.0045 (fast) | met |
-| toggle_to_light: Output excursion when LIGHT rises in regulation, no load | at most 40 mV | 30.59 (vdd=1.4), 12.34 (vdd=3.0) | 30.592 (tt vdd=1.4) | met |
-| toggle_to_heavy: Output excursion when LIGHT falls in regulation, no load | at most 40 mV | 16.54 (vdd=1.4), 17.25 (vdd=3.0) | 24.556 (fast vdd=3.0) | met |
-| toggle_heavy_load: Droop for a 0 to 150 uA step 1 us after LIGHT falls | at most 120 mV | 36.65 (vdd=1.4), 35.02 (vdd=3.0) | 38.525 (fast vdd=1.4) | met |
-| psrr_100k_low_rail: Rail ripple rejection at 100 kHz at a 1.4 V rail, heavy range, worst of divider-only and 200 uA load | at least 26 dB | 39.33 (vdd=1.4) | 39.326 (tt vdd=1.4) | met |
-| droop_low_rail: Droop for a 10 to 150 uA step at a 1.4 V rail, heavy range | at most 120 mV | 32.19 (vdd=1.4) | 33.555 (fast vdd=1.4) | met |
-| pm_low_rail_light_0: Phase margin at a 1.4 V rail, light range, divider-only load | at least 50 deg | 85.83 (vdd=1.4) | 85.252 (fast vdd=1.4) | met |
-| gm_low_rail_light_0: Gain margin at a 1.4 V rail, light range, divider-only load | at least 10 dB | 20.38 (vdd=1.4) | 19.542 (fast vdd=1.4) | met |
-| pm_low_rail_light_max: Phase margin at a 1.4 V rail, light range, 20 uA load | at least 50 deg | 88.46 (vdd=1.4) | 88.331 (fast vdd=1.4) | met |
-| gm_low_rail_light_max: Gain margin at a 1.4 V rail, light range, 20 uA load | at least 10 dB | 27.58 (vdd=1.4) | 26.11 (fast vdd=1.4) | met |
-| pm_low_rail_heavy_0: Phase margin at a 1.4 V rail, heavy range, divider-only load | at least 50 deg | 73.09 (vdd=1.4) | 73.091 (tt vdd=1.4) | met |
-| gm_low_rail_heavy_0: Gain margin at a 1.4 V rail, heavy range, divider-only load | at least 10 dB | 24.02 (vdd=1.4) | 21.423 (fast vdd=1.4) | met |
-| pm_low_rail_heavy_max: Phase margin at a 1.4 V rail, heavy range, 200 uA load | at least 50 deg | 77.29 (vdd=1.4) | 77.288 (tt vdd=1.4) | met |
-| gm_low_rail_heavy_max: Gain margin at a 1.4 V rail, heavy range, 200 uA load | at least 10 dB | 28.72 (vdd=1.4) | 28.718 (tt vdd=1.4) | met |
+| rail_40u | at least 1.4 V | 2.817 | 2.569 (fast) | schematic |
+| chain_typ | at least 0.96 and at most 1.04 V | 1.001 | 1.001 (tt) to 1.001 (tt) | extracted core |
+| chain_corners | at least 0.96 and at most 1.04 V | 1.001 | 1 (slow) to 1.001 (fast) | extracted core |
+| vout_light_min | at least 0.96 V | - | 0.9603 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
+| vout_light_max | at most 1.04 V | - | 1.033 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
+| vout_heavy_min | at least 0.96 V | - | 0.9882 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
+| vout_heavy_max | at most 1.04 V | - | 1.011 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
+| pm_light_min_load | at least 50 deg | 64.23 | 63.6 (slow) | extracted core |
+| pm_light_max_load | at least 50 deg | 89 | 87.77 (fast) | extracted core |
+| pm_heavy_min_load | at least 50 deg | 61.11 | 61.11 (tt) | extracted core |
+| pm_heavy_max_load | at least 50 deg | 90.3 | 87.16 (fast) | extracted core |
+| gm_light_min_load | at least 10 dB | 29.37 | 29.37 (tt) | extracted core |
+| gm_light_max_load | at least 10 dB | 33.88 | 33.88 (tt) | extracted core |
+| gm_heavy_min_load | at least 10 dB | 32.39 | 30.46 (fast) | extracted core |
+| gm_heavy_max_load | at least 10 dB | 27.82 | 27.29 (fast) | extracted core |
+| psrr_100k | at least 26 dB | 37.71 | 35.34 (slow) | extracted core |
+| droop | at most 120 mV | 59.33 | 62.22 (fast) | extracted core |
+| iq_light | at most 4 uA | 3.804 | 3.804 (tt) | extracted core |
+| iq_heavy | at most 25 uA | 20.81 | 20.81 (tt) | extracted core |
+| pg_rise | at least 1.25 and at most 1.35 V | 1.304 | 1.296 (fast) to 1.311 (slow) | schematic |
+| pg_hysteresis | at least 0.1 V | 0.2112 | 0.1968 (fast) | schematic |
+| t_start | at most 20 us | 6.31 | 9.343 (slow) | extracted core |
+| iref_start | at least 0.05 uA | 0.194 | 0.154 (slow) | schematic |
+| model_psrr | at most 3 dB | not built | - | - |
+| noise (stretch) | at most 300 uV | 221.4 | 243.6 (fast) | extracted core |
+| rect_eff_peak (stretch) | at least 30 % | 57.88 | 57.88 (tt) | schematic |
+| vout_rail_119 | at least 0.96 and at most 1.04 V | 0.9999 | 0.9999 (slow) to 1 (fast) | extracted core |
+| toggle_to_light | at most 40 mV | 15.78, 13.33 | 20.11 (fast_vdd_1.4) | extracted core |
+| toggle_to_heavy | at most 40 mV | 21.11, 19.56 | 28.58 (fast_vdd_1.4) | extracted core |
+| toggle_heavy_load | at most 120 mV | 84.43, 78.9 | 86.12 (slow_vdd_1.4) | extracted core |
+| step_light_overshoot | at most 20 % | 0.052 | 0.169 (slow) | extracted core, spot runs |
+| step_heavy_overshoot | at most 20 % | 0.648 | 1.395 (fast) | extracted core, spot runs |
+| lv_stress | at most 1.5 V | 1.041 | 1.041 (tt) | extracted core |
+| psrr_100k_low_rail | at least 26 dB | 36.25 | 36.12 (fast_vdd_1.4, spot run with rshunt) | extracted core |
+| droop_low_rail | at most 120 mV | 60.64 | 64.97 (fast_vdd_1.4) | extracted core |
+| pm_low_rail_light_0 | at least 50 deg | 64.83 | 64.83 (tt_vdd_1.4) | extracted core |
+| gm_low_rail_light_0 | at least 10 dB | 29.21 | 27.72 (fast_vdd_1.4) | extracted core |
+| pm_low_rail_light_max | at least 50 deg | 89.22 | 88.29 (fast_vdd_1.4) | extracted core |
+| gm_low_rail_light_max | at least 10 dB | 35.22 | 33.7 (fast_vdd_1.4) | extracted core |
+| pm_low_rail_heavy_0 | at least 50 deg | 61.19 | 61.19 (tt_vdd_1.4) | extracted core |
+| gm_low_rail_heavy_0 | at least 10 dB | 32.32 | 29.99 (fast_vdd_1.4) | extracted core |
+| pm_low_rail_heavy_max | at least 50 deg | 90.25 | 87.14 (fast_vdd_1.4) | extracted core |
+| gm_low_rail_heavy_max | at least 10 dB | 27.86 | 27.18 (fast_vdd_1.4) | extracted core |
 
 rail_40u is the rail at which the storage's charge rate at 40 uA falls to zero,
 interpolated between two preset runs whose slopes have opposite signs and whose
