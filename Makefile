@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup chain test pytest signoff layout layout-png coldstart coldstart-record headroom passgate \
-	rail-light rail-light-record loop-crosscheck crossings clean
+	rail-light rail-light-record loop-crosscheck crossings model-record model-check clean
 
 setup: $(VENV)/.done
 
@@ -148,3 +148,19 @@ crossings: setup
 
 clean:
 	rm -rf build
+
+# model against the transistors at three corners, and its output band against ldo_dc at tt
+MODEL_RECORD := build/model-record
+
+model-record: setup layout
+	signoff sim signoff/rhorail.toml model --corner tt,slow,fast --out $(MODEL_RECORD)/corners
+	signoff sim signoff/rhorail.toml model --corner tt --at vdd=1.4,3.0 --out $(MODEL_RECORD)/rails
+	signoff sim signoff/rhorail.toml ldo_dc --corner tt --out $(MODEL_RECORD)/ldo_dc
+	mkdir -p runs
+	python3 bench/model_record.py record $(MODEL_RECORD)/corners/spec/model $(MODEL_RECORD)/rails/spec/model \
+	    $(MODEL_RECORD)/ldo_dc/spec/values.csv runs/model.txt
+
+# the model's rejection at tt against runs/model.txt; it must move when the circuit does
+model-check: setup layout
+	signoff sim signoff/rhorail.toml model --corner tt --out build/model-check
+	python3 bench/model_record.py check build/model-check/spec/model/tt/command.log runs/model.txt

@@ -45,7 +45,7 @@ class BenchError(Exception):
 
 
 def spice_number(text, where):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
     if not match:
         raise BenchError(f"{where}: not a number: {text!r}")
     return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
