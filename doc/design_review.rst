@@ -45,7 +45,10 @@ Findings on the first plan
      - likely misses the model row
      - Nodal model of folding node, gate, output and divider tap, with
        parameters from operating-point runs.
-     - open: the model is not built yet and model_psrr is pending
+     - model bench (bench/model.py) and model_psrr: at tt the model gives
+       37.18 dB against the extracted core's 37.71 dB at divider-only load
+       and 37.39 against 37.96 dB at 200 uA; ``make model-record``
+       (runs/model.txt) compares it at every corner
    * - DR4
      - A short rectifier transient reads the preset. A true rail of 1.30 V
        reads 1.42 V after a few microseconds from a 1.45 V preset.

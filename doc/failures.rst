@@ -212,3 +212,22 @@ Loop sweep starting too close to the inversion limit
 Parameter expression with pi
    ngspice stopped on ``pi`` inside a ``.param`` expression of the match.
    The series loss is written as its value, 6.32 ohm.
+
+Model
+-----
+
+Output spread twice that of the mismatch samples
+   The first model took the kit resistor's width deviation as an absolute
+   0.01 um, which gave the 0.5 um sink degeneration resistors a 2% spread
+   and the light range a 10.5 mV output sigma against about 5.7 mV from 30
+   ldo_dc samples at tt. The kit's resistor model divides that deviation by
+   the root of the length, and with its scaling the model gives 5.26 mV.
+
+Planted cascode fault not caught by the rejection row
+   The plan expected the folding cascodes cut to minimum length to fail the
+   rejection row. On the extracted core the cut moves the rejection at
+   100 kHz from 37.71 to 37.09 dB at tt, because the damping network and the
+   loop, not the cascodes' output resistance, set it there. The cut doubles
+   the output impedance at divider-only load (5.8 to 11.3 ohm, model). The
+   fault stays in as a listed miss, and its second entry shows the model's
+   rejection moving with the circuit.

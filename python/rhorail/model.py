@@ -2,9 +2,9 @@
 
 The regulator is linearised at its operating point into one nodal admittance
 matrix Y(s) = G + sC over the signal nodes of the error amplifier, the pass
-gate, the output and the divider. Rejection, loop gain, output noise and the
-output error all come from that matrix. The bias lines and the range logic are
-held, each on the rail that it sits on.
+gate, the output, the divider and the bias lines. Rejection, loop gain, output
+noise and the output error all come from that matrix. The reference current is
+ideal, and the range logic is held on the rail that it sits on.
 
 Parameters (conductances, capacitances, currents, noise and mismatch of each
 element) come from a JSON file that the model bench writes from operating-point
@@ -125,7 +125,6 @@ RLOAD vout vss
 RREF vref vss
 """
 
-# bias lines follow the rail or ground at the frequencies of interest
 HELD = {"vrect": "rail", "vss": "ground"}
 # range and enable logic sits on one rail or the other
 LOGIC = ("light_h", "heavy_h", "en", "enb", "bleed")
@@ -296,7 +295,8 @@ class Network:
         node = self.alias.get(node, node)
         if node in self.index:
             return ("node", self.index[node])
-        # nets of the drawn core that the model leaves out are taken as ground
+        # the extracted core's nets that the model leaves out, mostly the joints inside its
+        # drawn resistors, are taken as ground
         return ("input", self.inputs.get(node, "ground"))
 
     def _stamp(self, terminals, g, c):

@@ -10,6 +10,8 @@ and disables below 1.10 V. The regulator has a light range (0 to 20 uA) and a
 heavy range (0 to 200 uA), chosen by LIGHT. Its stability is shown by a
 loop-gain measurement that breaks the loop between the feedback divider and
 the amplifier's input, and the extractor that reads it is part of the product.
+The datasheet (doc/datasheet.rst) gives the pins, the operating conditions,
+the electrical characteristics and a recipe for each load range.
 
 ```
   50 ohm balanced      board L-match         rect            VRECT (1 nF)
@@ -107,8 +109,11 @@ signoff/, then the list of open items):
 
 Both commands set up their own Python environment under build/ first, and
 `make test` draws the regulator core before it runs sign-off. `make layout`
-draws the core alone (build/layout/ldo_core.gds), and `make layout-png`
-redraws its picture in doc/.
+draws the core alone (build/layout/ldo_core.gds), `make layout-png`
+redraws its picture in doc/, and `make datasheet` redraws the datasheet's
+curves in doc/ from fresh bench runs at tt. `make model-check` runs the model
+at tt and fails when its rejection has moved from runs/model.txt, which a
+planted fault uses to show that the model follows the circuit.
 
 Runs too long or too special for CI write committed records under runs/:
 
@@ -120,6 +125,7 @@ Runs too long or too special for CI write committed records under runs/:
 | make loop-crosscheck | runs/loop_crosscheck.txt | the margin rows' break against double injection at tt and slow |
 | make crossings | runs/crossings.txt | each block's shortest bench at the crossings of process, temperature, rail and passives |
 | make rail-light | runs/rail_light.txt | the rectifier's rail into 1 uA at every corner |
+| make model-record | runs/model.txt | the model against the extracted core at every corner, and its output band against 30 ldo_dc samples at tt |
 
 ## Tools
 
@@ -137,8 +143,8 @@ which is the one list of what is not met or not built yet.
 | spice/ | one hand-written subcircuit per block (rect, ibias, pgood, ldo_core, ldo, rhorail) and the board model match915 |
 | bench/ | plain ngspice testbenches, one per figure group, their search scripts and the generators of the headroom and stress decks |
 | layout/ | the Magic script that draws the regulator core, the resistor implant-block step and the picture script |
-| python/rhorail/ | the loop-gain extractor, the double-injection formula, the rectifier's bracket search and the load-step measurement |
+| python/rhorail/ | the regulator model, the loop-gain extractor, the double-injection formula, the rectifier's bracket search, the load-step measurement and the datasheet's plots |
 | tests/ | pytest tests of the Python code, and planted faults under tests/faults/; test inputs the project writes go in tests/cases/ |
 | signoff/ | the sign-off configurations (models, and the drawn core), the locked limits and the pending list |
-| doc/ | design review, design failures and the core's layout |
+| doc/ | datasheet, design review, design failures and the core's layout |
 | runs/ | committed records of long runs |
