@@ -38,8 +38,13 @@ xloadb voutb 0 cap_cmim w=258u l=258u
 
 .control
 set num_threads=1
-save vouta voutb xldoa.light_h
+save vrecta pgooda vouta voutb xldoa.light_h
 tran 10n 30u
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(vrecta) v(pgooda) v(vouta) v(voutb)
 
 let light = -1e30
 let heavy = -1e30
