@@ -56,6 +56,13 @@ def _at(log_f, y, log_point):
     return float(np.interp(log_point, log_f, y))
 
 
+def phase_deg(loop_gain):
+    phase = np.degrees(np.unwrap(np.angle(np.asarray(loop_gain, dtype=complex))))
+
+    # whole turns only, so the lowest point sits nearest 0
+    return phase - 360.0 * round(phase[0] / 360.0)
+
+
 def margins(frequency, loop_gain, name="loop"):
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -65,10 +72,7 @@ def margins(frequency, loop_gain, name="loop"):
         raise LoopError(f"{name}: sweep is coarser than {POINTS_PER_DECADE} points per decade")
 
     magnitude_db = 20 * np.log10(np.abs(loop_gain))
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-
-    # whole turns only, so the lowest point sits nearest 0
-    phase -= 360.0 * round(phase[0] / 360.0)
+    phase = phase_deg(loop_gain)
     if abs(phase[0]) > 90.0:
         raise LoopError(
             f"{name}: phase at {frequency[0]:g} Hz is {phase[0]:.1f} deg, "
