@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup chain test pytest signoff layout layout-png coldstart coldstart-record headroom passgate \
-	rail-light rail-light-record loop-crosscheck crossings clean
+	rail-light rail-light-record loop-crosscheck crossings datasheet clean
 
 setup: $(VENV)/.done
 
@@ -145,6 +145,25 @@ crossings: setup
 	cp build/crossings.txt runs/crossings.txt; \
 	cat runs/crossings.txt; \
 	test $$status -eq 0
+
+# datasheet curves at tt from their own bench runs; the pictures under doc/ are committed
+DATASHEET_BENCHES := rect_5u rect_10u rect_20u rect rect_60u loop loadreg startup model
+
+datasheet: setup layout
+	rm -rf build/datasheet
+	mkdir -p build/datasheet
+	$(MAKE) --no-print-directory -j 3 $(addprefix datasheet-,$(DATASHEET_BENCHES))
+	@start=$$(date +%s); \
+	PYTHONPATH=python $(VENV)/bin/python -m rhorail.datasheet build/datasheet doc || exit 1; \
+	echo "pictures: $$(( $$(date +%s) - start )) s"
+
+# one core a bench, since the datasheet target runs three at a time
+datasheet-%:
+	@start=$$(date +%s); \
+	signoff sim signoff/rhorail.toml $* --corner tt -j 1 --out build/datasheet/$* > build/datasheet/$*.log 2>&1 || { \
+	    tail -n 20 build/datasheet/$*.log; \
+	    echo "error: bench $* failed, log in build/datasheet/$*.log"; exit 1; }; \
+	echo "$*: $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf build
