@@ -6,15 +6,16 @@ injection keeps it closed and writes the two double-injection sweeps of the cros
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from rhorail import spicerun  # noqa: E402
 
 # name, light range, load resistance (20 uA light and 200 uA heavy at 1.0 V)
 CASES = (("light_0", 1, "1e12"), ("light_max", 1, "50e3"), ("heavy_0", 0, "1e12"), ("heavy_max", 0, "5e3"))
-TROUBLE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
 
 
 class BenchError(Exception):
@@ -52,16 +53,7 @@ def powerup_deck(mode):
 
 
 def read_state(path):
-    """Node voltages at the end of the power-up run, less the devices' inner nodes."""
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    state = {}
-    for node, value in re.findall(r"(?m)^\.ic\s+v\(([^)#]+)\)\s*=\s*(\S+)\s*$", path.read_text()):
-        try:
-            state[node] = float(value)
-        except ValueError:
-            raise BenchError(f"{path}: {node} is not a number: {value!r}") from None
-    return state
+    return spicerun.node_voltages(path, BenchError)
 
 
 def replica_levels(state, name):
@@ -161,20 +153,7 @@ def case_deck(mode, name, light, load, state):
 
 
 def simulate(folder, stem, text):
-    deck = folder / f"{stem}.sp"
-    deck.write_text(text)
-    log = folder / f"{stem}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    for line in output.splitlines():
-        if line.startswith("error:"):
-            print(line)
-    trouble = TROUBLE.search(output)
-    if done.returncode != 0 or trouble:
-        reason = trouble.group(0).strip() if trouble else f"exit code {done.returncode}"
-        raise BenchError(f"{stem} failed in ngspice ({reason}); see {log}")
-    return output
+    return spicerun.run(folder, stem, text, BenchError)
 
 
 def main(argv):

@@ -11,13 +11,12 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from rhorail import loopgain, model
+from rhorail import loopgain, model, spicerun
 from rhorail.wrdata import read_columns
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,7 +35,6 @@ CORE_PORTS = {"vrect": "vrect", "vout": "vout", "fbin": "fb", "vref": "vref", "i
 OUTPUT_NETS = {"vout": "vout", "fb": "fb"}
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4,
              "rppd": 3, "rhigh": 3, "cap_cmim": 2}
-TROUBLE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -209,20 +207,7 @@ def sigma(part, record, levels, sets):
 # decks
 
 def simulate(folder, stem, text):
-    deck = folder / f"{stem}.sp"
-    deck.write_text(text)
-    log = folder / f"{stem}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    for line in output.splitlines():
-        if line.startswith("error:"):
-            print(line)
-    trouble = TROUBLE.search(output)
-    if done.returncode != 0 or trouble:
-        reason = trouble.group(0).strip() if trouble else f"exit code {done.returncode}"
-        raise BenchError(f"{stem} failed in ngspice ({reason}); see {log}")
-    return output
+    return spicerun.run(folder, stem, text, BenchError)
 
 
 def regulator_deck():
@@ -279,15 +264,7 @@ def regulator_deck():
 
 
 def read_levels(path):
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    levels = {"0": 0.0}
-    for node, value in re.findall(r"(?m)^\.ic\s+v\(([^)#]+)\)\s*=\s*(\S+)\s*$", path.read_text()):
-        try:
-            levels[node] = float(value)
-        except ValueError:
-            raise BenchError(f"{path}: {node} is not a number: {value!r}") from None
-    return levels
+    return spicerun.node_voltages(path, BenchError)
 
 
 def node_levels(chosen, state, name):

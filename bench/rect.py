@@ -1,18 +1,14 @@
 """Rail of the rectifier into LOAD (an ngspice value such as 40u) at -6 dBm available."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from rhorail import rectrail  # noqa: E402
+from rhorail import rectrail, spicerun  # noqa: E402
 from rhorail.rectrail import RailError  # noqa: E402
-
-TROUBLE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
 
 
 def deck(title, preset, load):
@@ -66,15 +62,8 @@ def simulate(folder, number, presets, load):
     points = []
     for index, preset in enumerate(presets, 1):
         stem = f"pass{number}_{index}"
-        (folder / f"{stem}.sp").write_text(deck(f"rect: pass {number}, preset {preset:.4f} V into {load}", preset, load))
-        log = folder / f"{stem}.log"
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        trouble = TROUBLE.search(text)
-        if done.returncode != 0 or trouble:
-            reason = trouble.group(0).strip() if trouble else f"exit code {done.returncode}"
-            raise RailError(f"{stem} failed in ngspice ({reason}); see {log}")
+        text = spicerun.run(folder, stem, deck(f"rect: pass {number}, preset {preset:.4f} V into {load}", preset, load),
+                            RailError)
         point = rectrail.read_points(text, 1)[0]
         print(f"pass {number}: preset {point.preset_v:.4f} V, mean {point.mean_v:.5f} V, slope {point.slope_vps:+.4g} V/s")
         points.append(point)
