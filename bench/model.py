@@ -21,6 +21,7 @@ from rhorail.wrdata import read_columns
 
 ROOT = Path(__file__).resolve().parents[1]
 TEST_FREQUENCY = 1e5
+ROW_FREQUENCY = 1e5
 REJECTION_SWEEP = (1e3, 1e7, 20)
 NOISE_SWEEP = (1e3, 1e7, 50)
 
@@ -449,8 +450,8 @@ def figures(folder, cases, operating_outputs):
         case = cases[name]
         frequencies, transistors = transistor_rejection(folder / f"rejection_{name}.txt")
         modelled = model.rejection_db(case, frequencies)
-        at_model = float(model.rejection_db(case, [TEST_FREQUENCY])[0])
-        at_transistors = at_frequency(frequencies, transistors, TEST_FREQUENCY)
+        at_model = float(model.rejection_db(case, [ROW_FREQUENCY])[0])
+        at_transistors = at_frequency(frequencies, transistors, ROW_FREQUENCY)
         error = at_model - at_transistors
         print(f"rejection_100k_db_{name} = {at_model:.3f}")
         print(f"rejection_100k_db_{name}_transistors = {at_transistors:.3f}")
