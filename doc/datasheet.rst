@@ -168,7 +168,7 @@ from ``make model-record`` (runs/model.txt).
      - schematic
    * - Output, light range (V)
      - 0 to 20 uA, 1.4 to 3.0 V
-     - 0.9603
+     - 0.9604
      -
      - 1.033
      - extracted core

@@ -29,58 +29,60 @@ the electrical characteristics and a recipe for each load range.
 ## Results
 
 The figures below come from one whole run of the CI job on a clean clone with
-an empty HOME (2026-12-25, commit c2ab5ef), in which every regulator deck
+an empty HOME (2026-12-25, commit f9d9c05), in which every regulator deck
 simulated the extracted core (layout/core.tcl) and the other blocks their
-schematics. Two benches of that run stalled in ngspice's transient operating
-point on the extracted core (loadstep at slow, rejection at fast with a 1.4 V
-rail); a 1 Tohm node shunt (rshunt) was then added, and the loadstep figures
-come from spot runs of `signoff sim` with it at tt, slow and fast. The shunt
-moved the output of a mismatch sample by 24 uV. "Worst" is the worst value over
-the corners that the row runs at, and for the output rows mean less or plus
-three sigma of 30 mismatch samples at 1.4 and 3.0 V. Every row is met except
-model_psrr, which is not built (signoff/pending).
+schematics. The sign-off command's own table calls these rows "schematic",
+although the core in each regulator deck is the extracted one (its netlist
+holds the extraction's wiring capacitors). "Worst" is the worst value
+over the corners that the row runs at, and for the output rows mean less or
+plus three sigma of 30 mismatch samples at 1.4 and 3.0 V. Every row is met
+(41 of 41). model_psrr is the model's rejection at 100 kHz against the
+extracted core's at tt, the larger difference of the two loads. The run's
+verdict was SIGNOFF OPEN, because the planted fault fault_cascode_length is
+not caught by the rejection row (signoff/pending). The whole job took 35
+minutes on a machine shared with other simulations.
 
 | Row | Limit | tt | Worst (where) | Netlist |
 |---|---|---|---|---|
 | rail_40u | at least 1.4 V | 2.817 | 2.569 (fast) | schematic |
 | chain_typ | at least 0.96 and at most 1.04 V | 1.001 | 1.001 (tt) to 1.001 (tt) | extracted core |
 | chain_corners | at least 0.96 and at most 1.04 V | 1.001 | 1 (slow) to 1.001 (fast) | extracted core |
-| vout_light_min | at least 0.96 V | - | 0.9603 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
+| vout_light_min | at least 0.96 V | - | 0.9604 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
 | vout_light_max | at most 1.04 V | - | 1.033 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
 | vout_heavy_min | at least 0.96 V | - | 0.9882 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
 | vout_heavy_max | at most 1.04 V | - | 1.011 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
-| pm_light_min_load | at least 50 deg | 64.23 | 63.6 (slow) | extracted core |
+| pm_light_min_load | at least 50 deg | 64.23 | 63.61 (slow) | extracted core |
 | pm_light_max_load | at least 50 deg | 89 | 87.77 (fast) | extracted core |
 | pm_heavy_min_load | at least 50 deg | 61.11 | 61.11 (tt) | extracted core |
 | pm_heavy_max_load | at least 50 deg | 90.3 | 87.16 (fast) | extracted core |
-| gm_light_min_load | at least 10 dB | 29.37 | 29.37 (tt) | extracted core |
+| gm_light_min_load | at least 10 dB | 29.38 | 29.38 (tt) | extracted core |
 | gm_light_max_load | at least 10 dB | 33.88 | 33.88 (tt) | extracted core |
 | gm_heavy_min_load | at least 10 dB | 32.39 | 30.46 (fast) | extracted core |
-| gm_heavy_max_load | at least 10 dB | 27.82 | 27.29 (fast) | extracted core |
+| gm_heavy_max_load | at least 10 dB | 27.81 | 27.29 (fast) | extracted core |
 | psrr_100k | at least 26 dB | 37.71 | 35.34 (slow) | extracted core |
 | droop | at most 120 mV | 59.33 | 62.22 (fast) | extracted core |
-| iq_light | at most 4 uA | 3.804 | 3.804 (tt) | extracted core |
+| iq_light | at most 4 uA | 3.805 | 3.805 (tt) | extracted core |
 | iq_heavy | at most 25 uA | 20.81 | 20.81 (tt) | extracted core |
 | pg_rise | at least 1.25 and at most 1.35 V | 1.304 | 1.296 (fast) to 1.311 (slow) | schematic |
 | pg_hysteresis | at least 0.1 V | 0.2112 | 0.1968 (fast) | schematic |
-| t_start | at most 20 us | 6.31 | 9.343 (slow) | extracted core |
+| t_start | at most 20 us | 6.309 | 9.343 (slow) | extracted core |
 | iref_start | at least 0.05 uA | 0.194 | 0.154 (slow) | schematic |
-| model_psrr | at most 3 dB | not built | - | - |
+| model_psrr | at most 3 dB | 0.567 | 0.567 (tt) | model against extracted core |
 | noise (stretch) | at most 300 uV | 221.4 | 243.6 (fast) | extracted core |
 | rect_eff_peak (stretch) | at least 30 % | 57.88 | 57.88 (tt) | schematic |
 | vout_rail_119 | at least 0.96 and at most 1.04 V | 0.9999 | 0.9999 (slow) to 1 (fast) | extracted core |
-| toggle_to_light | at most 40 mV | 15.78, 13.33 | 20.11 (fast_vdd_1.4) | extracted core |
+| toggle_to_light | at most 40 mV | 15.79, 13.35 | 20.11 (fast_vdd_1.4) | extracted core |
 | toggle_to_heavy | at most 40 mV | 21.11, 19.56 | 28.58 (fast_vdd_1.4) | extracted core |
-| toggle_heavy_load | at most 120 mV | 84.43, 78.9 | 86.12 (slow_vdd_1.4) | extracted core |
-| step_light_overshoot | at most 20 % | 0.052 | 0.169 (slow) | extracted core, spot runs |
-| step_heavy_overshoot | at most 20 % | 0.648 | 1.395 (fast) | extracted core, spot runs |
+| toggle_heavy_load | at most 120 mV | 84.43, 78.92 | 86.13 (slow_vdd_1.4) | extracted core |
+| step_light_overshoot | at most 20 % | 0.052 | 0.169 (slow) | extracted core |
+| step_heavy_overshoot | at most 20 % | 0.648 | 1.395 (fast) | extracted core |
 | lv_stress | at most 1.5 V | 1.041 | 1.041 (tt) | extracted core |
-| psrr_100k_low_rail | at least 26 dB | 36.25 | 36.12 (fast_vdd_1.4, spot run with rshunt) | extracted core |
+| psrr_100k_low_rail | at least 26 dB | 36.25 | 36.12 (fast_vdd_1.4) | extracted core |
 | droop_low_rail | at most 120 mV | 60.64 | 64.97 (fast_vdd_1.4) | extracted core |
-| pm_low_rail_light_0 | at least 50 deg | 64.83 | 64.83 (tt_vdd_1.4) | extracted core |
-| gm_low_rail_light_0 | at least 10 dB | 29.21 | 27.72 (fast_vdd_1.4) | extracted core |
+| pm_low_rail_light_0 | at least 50 deg | 64.84 | 64.84 (tt_vdd_1.4) | extracted core |
+| gm_low_rail_light_0 | at least 10 dB | 29.22 | 27.72 (fast_vdd_1.4) | extracted core |
 | pm_low_rail_light_max | at least 50 deg | 89.22 | 88.29 (fast_vdd_1.4) | extracted core |
-| gm_low_rail_light_max | at least 10 dB | 35.22 | 33.7 (fast_vdd_1.4) | extracted core |
+| gm_low_rail_light_max | at least 10 dB | 35.23 | 33.7 (fast_vdd_1.4) | extracted core |
 | pm_low_rail_heavy_0 | at least 50 deg | 61.19 | 61.19 (tt_vdd_1.4) | extracted core |
 | gm_low_rail_heavy_0 | at least 10 dB | 32.32 | 29.99 (fast_vdd_1.4) | extracted core |
 | pm_low_rail_heavy_max | at least 50 deg | 90.25 | 87.14 (fast_vdd_1.4) | extracted core |
