@@ -365,6 +365,30 @@ extracted core shows (35.7 against 51.3 dB at 1 MHz). Its noise agrees within 1 
 phase margins within 2 degrees of the loop bench, and its three-sigma output
 band within 1.5 mV of 30 ldo_dc samples (runs/model.txt).
 
+.. list-table:: Output at three sigma of mismatch at tt, model against 30 ldo_dc samples on the extracted core (V)
+   :header-rows: 1
+
+   * - Rail
+     - Range
+     - Model
+     - ldo_dc
+   * - 1.4 V
+     - light
+     - 0.9839 to 1.0159
+     - 0.9825 to 1.0170
+   * - 1.4 V
+     - heavy
+     - 0.9880 to 1.0117
+     - 0.9887 to 1.0100
+   * - 3.0 V
+     - light
+     - 0.9845 to 1.0153
+     - 0.9832 to 1.0165
+   * - 3.0 V
+     - heavy
+     - 0.9882 to 1.0117
+     - 0.9886 to 1.0105
+
 Open points
 -----------
 
