@@ -363,7 +363,7 @@ extracted core at divider-only load (0.53 dB apart), and 37.4 against 38.0 dB
 at 200 uA. The model misses the narrow rejection peak near 1 MHz that the
 extracted core shows (35.7 against 51.3 dB at 1 MHz). Its noise agrees within 1 %, its
 phase margins within 2 degrees of the loop bench, and its three-sigma output
-band within 1.5 mV of 30 ldo_dc samples (runs/model.txt).
+band within 1.7 mV of 30 ldo_dc samples (runs/model.txt).
 
 .. list-table:: Output at three sigma of mismatch at tt, model against 30 ldo_dc samples on the extracted core (V)
    :header-rows: 1
