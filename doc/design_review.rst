@@ -375,8 +375,12 @@ a reviewer who took no part in it and worked concrete cases on the schematic.
        ranges and XNCR 31.6 mV at 200 uA. At ss, 0 C with bcs passives XPRS
        keeps 14.5 to 23.6 mV and XNCR 34.8 mV.
      - minor, the binding rows hold there
-     - Not fixed. VBNC is the folding nodes' level plus the cascode's VGS,
-       so XPRS can only gain headroom if the sinks or the cascodes lose it.
-     - headroom bench at those crossings (schematic, figures above); open
-       as headroom_crossings in signoff/pending; make crossings records the
-       binding rows there
+     - The folding cascodes are three times wider (36 um), so they need
+       about 30 mV less VGS under VBNC, and XRRC is shorter (1.6 Mohm),
+       which lowers VBNC by a PTAT share. The loads are longer (16/5 um)
+       for a higher VSG in the light range, their degeneration is 22 kohm,
+       and the VBP replica's sinks (0.07 uA, 0.45 uA more at heavy) set
+       the split between load and cascode. Every amplifier device keeps at
+       least 54 mV at slow, at both crossings and at ff, 1.4 V, 0 C.
+     - headroom bench at slow and at the crossings (schematic); the steps
+       and their figures are in runs/headroom_attempts.txt

@@ -37,14 +37,14 @@ set devices {
     XRHR  rppd         {SHR WHR VSS}                3    454  6
     XNWR  sg13_hv_nmos {WHR HEAVY_H VSS VSS}        2    0.45 1
 
-    XNCL  sg13_hv_nmos {DL VBNC FL VSS}             12   1    2
-    XNCR  sg13_hv_nmos {GATE VBNC FR VSS}           12   1    2
+    XNCL  sg13_hv_nmos {DL VBNC FL VSS}             36   1    6
+    XNCR  sg13_hv_nmos {GATE VBNC FR VSS}           36   1    6
 
-    XRPL  rppd         {VRECT PSL VSS}              0.5  59   2
-    XPLL  sg13_lv_pmos {PCL DL PSL PSL}             16   2    2
+    XRPL  rppd         {VRECT PSL VSS}              0.5  43   2
+    XPLL  sg13_lv_pmos {PCL DL PSL PSL}             16   5    2
     XPCL  sg13_hv_pmos {DL VBP PCL PCL}             20   0.5  2
-    XRPR  rppd         {VRECT PSR VSS}              0.5  59   2
-    XPLR  sg13_lv_pmos {PCR DL PSR PSR}             16   2    2
+    XRPR  rppd         {VRECT PSR VSS}              0.5  43   2
+    XPLR  sg13_lv_pmos {PCR DL PSR PSR}             16   5    2
     XPCR  sg13_hv_pmos {GATE VBP PCR PCR}           20   0.5  2
 
     XPNS  sg13_hv_pmos {VBNS IB_EA VRECT VRECT}     1.6  2    1
@@ -53,19 +53,19 @@ set devices {
 
     XPRS  sg13_hv_pmos {VBNC IB_EA VRECT VRECT}     1.6  2    1
     XNRC  sg13_hv_nmos {VBNC VBNC SRC VSS}          0.5  8    1
-    XRRC  rppd         {SRC VSS VSS}                0.5  3800 50
+    XRRC  rppd         {SRC VSS VSS}                0.5  3000 50
     XCNC  cap_cmim     {VBNC VSS}                   26   26   1
 
     XPRH  sg13_hv_pmos {VBH IB_EA VRECT VRECT}      1    2    1
     XNBM  sg13_hv_nmos {VBH VBH VSS VSS}            1    4    1
-    XRBP  rppd         {VRECT PBR VSS}              0.5  472  6
-    XPBL  sg13_lv_pmos {PBL PBL PBR PBR}            20   2    2
+    XRBP  rppd         {VRECT PBR VSS}              0.5  344  6
+    XPBL  sg13_lv_pmos {PBL PBL PBR PBR}            20   5    2
     XPBP  sg13_hv_pmos {VBP VBP PBL PBL}            25   0.5  2
-    XNBS  sg13_hv_nmos {VBP VBH VSS VSS}            0.6  4    1
-    XNBH  sg13_hv_nmos {VBP VBH WBH VSS}            3.8  4    1
+    XNBS  sg13_hv_nmos {VBP VBH VSS VSS}            0.69 4    1
+    XNBH  sg13_hv_nmos {VBP VBH WBH VSS}            4.45 4    1
     XNBW  sg13_hv_nmos {WBH HEAVY_H VSS VSS}        1    0.45 1
 
-    XNXC  sg13_hv_nmos {VRECT VBNC VFX VSS}         12   1    2
+    XNXC  sg13_hv_nmos {VRECT VBNC VFX VSS}         36   1    6
     XNXS  sg13_lv_nmos {VFX VBNS SXS VSS}           2    4    1
     XRXS  rppd         {SXS WXS VSS}                0.5  454  6
     XNXW  sg13_hv_nmos {WXS HEAVY_H VSS VSS}        1    0.45 1
@@ -102,7 +102,7 @@ set rows {
     {caps_upper {XCD2 XCNC XCL2 XCN2 XCC2 XCM2}}
     {resistors {XRD XRH XRRC XRRS XRSL XRSR XRXS XRHL XRHR XRBP XRPL XRPR XRT}}
     {nmos {
-        {XNHL XNHR XNHR XNHL} {XNSL XNSR XNSR XNSL} {XNCL XNCR XNCR XNCL}
+        {XNHL XNHR XNHR XNHL} {XNSL XNSR XNSR XNSL} {XNCL XNCR XNCR XNCL XNCL XNCR XNCR XNCL XNCL XNCR XNCR XNCL}
         XNWL XNWR XNXW XNXC XNXS XNRC XNRS XNBM XNBS XNBH XNBW
         XNCX XNCY XNCP XNCQ XNENI XNHV1 XNHV2
     }}

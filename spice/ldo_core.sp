@@ -38,17 +38,17 @@ XRHR SHR WHR VSS rppd w=3u l=454u $ same drop at six times the current
 XNWR WHR HEAVY_H VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ switch
 
 * folding cascodes
-XNCL DL VBNC FL VSS sg13_hv_nmos w=12u l=1u ng=2 $ gm sets the local loop damping
-XNCR GATE VBNC FR VSS sg13_hv_nmos w=12u l=1u ng=2 $ gm sets the local loop damping
+XNCL DL VBNC FL VSS sg13_hv_nmos w=36u l=1u ng=6 $ gm sets the local loop damping, wide for a low vgs under vbnc
+XNCR GATE VBNC FR VSS sg13_hv_nmos w=36u l=1u ng=6 $ gm sets the local loop damping, wide for a low vgs under vbnc
 
 * cascode loads, the left side is the mirror input. thin-oxide loads keep the mirror branch under a
 * 1.4 V rail; their gate sits one diode drop below their source, and each sits in a well on its own
 * source, so the degeneration drop of a start-up surge does not add to the gate's stress.
-XRPL VRECT PSL VSS rppd w=0.5u l=59u $ 30 kohm, 0.1 V at heavy
-XPLL PCL DL PSL PSL sg13_lv_pmos w=16u l=2u ng=2 $ weak inversion, 32 um2 for offset
+XRPL VRECT PSL VSS rppd w=0.5u l=43u $ 22 kohm, 75 mV at heavy
+XPLL PCL DL PSL PSL sg13_lv_pmos w=16u l=5u ng=2 $ long for a higher vsg in the light range, 80 um2 for offset
 XPCL DL VBP PCL PCL sg13_hv_pmos w=20u l=0.5u ng=2 $ own well, no body effect on the 1.4 V stack
-XRPR VRECT PSR VSS rppd w=0.5u l=59u $ 30 kohm
-XPLR PCR DL PSR PSR sg13_lv_pmos w=16u l=2u ng=2 $ weak inversion, 32 um2 for offset
+XRPR VRECT PSR VSS rppd w=0.5u l=43u $ 22 kohm
+XPLR PCR DL PSR PSR sg13_lv_pmos w=16u l=5u ng=2 $ long for a higher vsg in the light range, 80 um2 for offset
 XPCR GATE VBP PCR PCR sg13_hv_pmos w=20u l=0.5u ng=2 $ own well, no body effect on the 1.4 V stack
 
 * sink bias, a quarter of a light leg
@@ -58,24 +58,25 @@ XRRS SRS VSS VSS rppd w=0.5u l=1816u $ four times the leg resistor
 
 * folding cascode bias, the diode source sits where the folding nodes should
 XPRS VBNC IB_EA VRECT VRECT sg13_hv_pmos w=1.6u l=2u ng=1 $ 0.16 uA
-XNRC VBNC VBNC SRC VSS sg13_hv_nmos w=0.5u l=8u ng=1 $ eight times the heavy cascode density
-XRRC SRC VSS VSS rppd w=0.5u l=3800u $ 2 mohm
+XNRC VBNC VBNC SRC VSS sg13_hv_nmos w=0.5u l=8u ng=1 $ about 25 times the heavy cascode density
+XRRC SRC VSS VSS rppd w=0.5u l=3000u $ 1.6 mohm
 XCNC VBNC VSS cap_cmim w=26u l=26u $ 1 pF, slows the cascodes' turn-on so the folding nodes charge gently
 
-* load cascode bias, an eighth-scale replica of the mirror branch whose current follows the range.
-* both diodes are ten times less dense than the devices they copy, so the mirror-side cascode keeps
-* about 0.15 V in either range and the loads keep the rest.
+* load cascode bias, a replica of the mirror branch whose current follows the range. its diodes run at
+* about an eighth of the density of the devices they copy, so the mirror-side cascode keeps about 0.15 V
+* in the light range and the loads keep the rest. the heavy replica runs denser and drops more across
+* xrbp, which gives the loads the larger share they need at the heavy current.
 XPRH VBH IB_EA VRECT VRECT sg13_hv_pmos w=1u l=2u ng=1 $ 0.1 uA
 XNBM VBH VBH VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ grounded master for the vbp sinks
-XRBP VRECT PBR VSS rppd w=0.5u l=472u $ eight times the load degeneration
-XPBL PBL PBL PBR PBR sg13_lv_pmos w=20u l=2u ng=2 $ copies xpll at a tenth of its density
-XPBP VBP VBP PBL PBL sg13_hv_pmos w=25u l=0.5u ng=2 $ copies xpcl at a tenth of its density, own well
-XNBS VBP VBH VSS VSS sg13_hv_nmos w=0.6u l=4u ng=1 $ 0.06 uA, an eighth of a light branch
-XNBH VBP VBH WBH VSS sg13_hv_nmos w=3.8u l=4u ng=1 $ 0.38 uA more at heavy
+XRBP VRECT PBR VSS rppd w=0.5u l=344u $ eight times the load degeneration
+XPBL PBL PBL PBR PBR sg13_lv_pmos w=20u l=5u ng=2 $ copies xpll
+XPBP VBP VBP PBL PBL sg13_hv_pmos w=25u l=0.5u ng=2 $ copies xpcl, own well
+XNBS VBP VBH VSS VSS sg13_hv_nmos w=0.69u l=4u ng=1 $ 0.07 uA
+XNBH VBP VBH WBH VSS sg13_hv_nmos w=4.45u l=4u ng=1 $ 0.45 uA more at heavy
 XNBW WBH HEAVY_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ switch
 
 * replica folding node for the parked plate, heavy only
-XNXC VRECT VBNC VFX VSS sg13_hv_nmos w=12u l=1u ng=2 $ copy of a cascode
+XNXC VRECT VBNC VFX VSS sg13_hv_nmos w=36u l=1u ng=6 $ copy of a cascode
 XNXS VFX VBNS SXS VSS sg13_lv_nmos w=2u l=4u ng=1 $ copy of a light leg
 XRXS SXS WXS VSS rppd w=0.5u l=454u $ same as a light leg
 XNXW WXS HEAVY_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ switch
