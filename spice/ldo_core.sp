@@ -63,9 +63,8 @@ XRRC SRC VSS VSS rppd w=0.5u l=3000u $ 1.6 mohm
 XCNC VBNC VSS cap_cmim w=26u l=26u $ 1 pF, slows the cascodes' turn-on so the folding nodes charge gently
 
 * load cascode bias, a replica of the mirror branch whose current follows the range. its diodes run at
-* about an eighth of the density of the devices they copy, so the mirror-side cascode keeps about 0.15 V
-* in the light range and the loads keep the rest. the heavy replica runs denser and drops more across
-* xrbp, which gives the loads the larger share they need at the heavy current.
+* about a ninth of the density of the devices they copy, so the mirror-side cascode keeps about 0.15 V
+* in the light range and the loads keep the rest.
 XPRH VBH IB_EA VRECT VRECT sg13_hv_pmos w=1u l=2u ng=1 $ 0.1 uA
 XNBM VBH VBH VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ grounded master for the vbp sinks
 XRBP VRECT PBR VSS rppd w=0.5u l=344u $ eight times the load degeneration
