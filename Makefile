@@ -171,9 +171,11 @@ clean:
 # model against the transistors at three corners, and its output band against ldo_dc at tt
 MODEL_RECORD := build/model-record
 
+# model_psrr is a tt row, so sim also judges it at corners where it does not bind and can exit
+# non-zero there; the record then reads every figure of every run or fails
 model-record: setup layout
-	signoff sim signoff/rhorail.toml model --corner tt,slow,fast --out $(MODEL_RECORD)/corners
-	signoff sim signoff/rhorail.toml model --corner tt --at vdd=1.4,3.0 --out $(MODEL_RECORD)/rails
+	-signoff sim signoff/rhorail.toml model --corner tt,slow,fast --out $(MODEL_RECORD)/corners
+	-signoff sim signoff/rhorail.toml model --corner tt --at vdd=1.4,3.0 --out $(MODEL_RECORD)/rails
 	signoff sim signoff/rhorail.toml ldo_dc --corner tt --out $(MODEL_RECORD)/ldo_dc
 	mkdir -p runs
 	python3 bench/model_record.py record $(MODEL_RECORD)/corners/spec/model $(MODEL_RECORD)/rails/spec/model \
