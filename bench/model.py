@@ -21,6 +21,7 @@ from rhorail.wrdata import read_columns
 
 ROOT = Path(__file__).resolve().parents[1]
 TEST_FREQUENCY = 1e5
+DRIVES = 5
 ROW_FREQUENCY = 1e5
 REJECTION_SWEEP = (1e3, 1e7, 20)
 NOISE_SWEEP = (1e3, 1e7, 50)
@@ -35,7 +36,9 @@ CORE_PORTS = {"vrect": "vrect", "vout": "vout", "fbin": "fb", "vref": "vref", "i
               "en": "pgood", "light_h": "xldo.light_h"}
 OUTPUT_NETS = {"vout": "vout", "fb": "fb"}
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4,
-             "rppd": 3, "rhigh": 3, "cap_cmim": 2}
+             "rppd": 3, "rhigh": 3, "cap_cmim": 2, "ibias": 5}
+# blocks of the library that the model takes whole, with the instance that the regulator deck gives them
+BLOCKS = {"ibias": "xbias"}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -185,7 +188,7 @@ def mismatch(folder):
 
 def sigma(part, record, levels, sets):
     """Standard deviation of the element's own current from mismatch (A)."""
-    if part.kind in ("cap_cmim", "resistor"):
+    if part.kind in ("cap_cmim", "resistor") or part.kind in BLOCKS:
         return 0.0
     width, length = part.size("w"), part.size("l")
     area = width * length * 1e12
@@ -281,12 +284,13 @@ def node_levels(chosen, state, name):
     return levels
 
 
-def device_deck(chosen, levels):
+def device_deck(chosen, levels, state):
     """Every element of the model alone, each terminal on a source at its operating level."""
     lines = [
         "model: the elements of the regulator model at their operating points",
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-        ".param drive0=0 drive1=0 drive2=0 drive3=0",
+        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+        ".param " + " ".join(f"drive{terminal}=0" for terminal in range(DRIVES)),
     ]
     for index, part in enumerate(chosen):
         if part.kind == "resistor":
@@ -295,15 +299,21 @@ def device_deck(chosen, levels):
         for terminal, (node, net) in enumerate(zip(nodes, part.terminals)):
             lines.append(f"v{index}t{terminal} {node} 0 dc {levels[net]:.9g} ac {{drive{terminal}}}")
         lines.append(f"x{index} {' '.join(nodes)} {part.kind} {part.parameters}")
+
+        # a block starts from the regulator's own state, so its start-up leg finds the same one
+        if part.kind in BLOCKS:
+            inside = BLOCKS[part.kind] + "."
+            lines += [f".nodeset v(x{index}.{node[len(inside):]})={value:.9g}"
+                      for node, value in state.items() if node.startswith(inside)]
     lines += [".control", "set num_threads=1", "set filetype=ascii", "op"]
     for index, part in enumerate(chosen):
         if part.kind.startswith("sg13_"):
             for key in ("ids", "sid", "sfl", "fknee"):
                 lines += [f"let value = @n.x{index}.n{part.kind}[{key}]",
                           f'echo "device {index} {key} = $&value"']
-    for terminal in range(4):
+    for terminal in range(DRIVES):
         lines += [
-            *(f"alterparam drive{other} = {int(other == terminal)}" for other in range(4)),
+            *(f"alterparam drive{other} = {int(other == terminal)}" for other in range(DRIVES)),
             "reset",
             f"ac lin 1 {TEST_FREQUENCY:g} {TEST_FREQUENCY:g}",
             f"write drive{terminal}.raw",
@@ -339,7 +349,7 @@ def element_records(folder, chosen, levels, output, load, sets):
             operating[(int(index), key)] = float(value)
         except ValueError:
             raise BenchError(f"device deck: {chosen[int(index)].name} {key} is not a number: {value!r}") from None
-    drives = [read_raw(folder / f"drive{terminal}.raw") for terminal in range(4)]
+    drives = [read_raw(folder / f"drive{terminal}.raw") for terminal in range(DRIVES)]
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     omega = 2 * math.pi * TEST_FREQUENCY
     records = {}
@@ -431,7 +441,7 @@ def main():
             state = read_levels(folder / f"state_{name}.txt")
             operating_outputs[name] = state["vout"] if "vout" in state else None
             levels = node_levels(chosen, state, name)
-            device_output = simulate(folder, f"devices_{name}", device_deck(chosen, levels))
+            device_output = simulate(folder, f"devices_{name}", device_deck(chosen, levels, state))
             records = element_records(folder, chosen, levels, device_output, load, sets)
             cases[name] = {"levels": levels, "rail": state["vrect"], "shunt": shunt(),
                            "elements": records, "wiring": wiring()}

@@ -365,13 +365,18 @@ a reviewer who took no part in it and worked concrete cases on the schematic.
        (the first circuit reached 1.55 V there).
      - major, outside the specified rows
      - Not fixed. A clamp of the gate at the rail less two thick-oxide
-       diodes was tried and left the light-range peak at 1.80 V. On the
-       harvested rail a hard short drains the storage and power-good resets
-       the gate, so the case needs a rail that stays above 1.1 V through the
-       overload. A fix needs an output pull-down or a reset of the damping
-       network on an output-low detector.
-     - overload bench (tt, schematic, figures above); open as
-       overload_release in signoff/pending
+       diodes left the light-range peak at 1.80 V. On the harvested rail a
+       hard short drains the storage and power-good resets the gate, so the
+       case needs a rail that stays above 1.1 V through the overload. Three
+       more attempts are recorded. An output-overvoltage detector that
+       switched in the bleeder left the peak unchanged. The same detector
+       dropping the core's enable brought the output back within 40 us but
+       left the peak at 1.78 V. A current limit on the pass device held
+       the peak to 1.010 V, but its own loop oscillated (DR30), so it was
+       not merged.
+     - overload bench (figures above, schematic) and
+       runs/overload_attempts.txt; open as overload_release in
+       signoff/pending
    * - DR29
      - Headroom at two crossings, 1.4 V. At ss, 70 C with wcs passives XPRS
        sits 5 to 13 mV in triode, XPLL and XPLR keep 20 to 26 mV in both
@@ -384,6 +389,54 @@ a reviewer who took no part in it and worked concrete cases on the schematic.
        for a higher VSG in the light range, their degeneration is 22 kohm,
        and the VBP replica's sinks (0.07 uA, 0.45 uA more at heavy) set
        the split between load and cascode. Every amplifier device keeps at
-       least 54 mV at slow, at both crossings and at ff, 1.4 V, 0 C.
+       least 54 mV at slow, at both crossings and at ff, 1.4 V, 0 C. The
+       light range's three-sigma output spread at fast and 3.0 V narrowed
+       from 36 to 15 mV on the extracted core, because the old loads sat in
+       triode there. At ff and 70 C the input pair and the loads stay in
+       triode as before, less deep, and the output-side cascode XPCR now
+       keeps 17.2 mV at ff, 70 C, 1.4 V (52.6 mV before).
      - headroom bench at slow and at the crossings (schematic); the steps
-       and their figures are in runs/headroom_attempts.txt
+       and their figures are in runs/headroom_attempts.txt; the ff, 70 C
+       corners are open as headroom_crossings in signoff/pending
+
+Review of the current limit
+---------------------------
+
+The current limit of the third overload attempt (DR28) was a change of the
+core's topology, so it was reviewed before it was merged, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR30
+     - The limit's own loop (gate, sense finger XPS, SNS, pull-down XNLM,
+       PL, pull-up XPU) has three high-impedance nodes and no
+       compensation. Broken at XPU's gate with the output loaded just above
+       the limit, its phase margin is -48 to -62 degrees at 64 to 90 MHz
+       (tt, fast, ss at 70 C and 1.4 V, ss at 0 C and 3.0 V). During a
+       short the gate swings 146 to 248 mV peak to peak at 14 MHz, and
+       under a 1.6 kohm load VOUT swings 121 mV peak to peak at 2.9 MHz
+       (tt).
+     - major
+     - The limit was not merged. A limit that compares in current mode,
+       with the gate as its only high-impedance node, or that feeds the
+       folding node so that Cc compensates it, is the next attempt.
+     - runs/overload_attempts.txt; open as overload_release in
+       signoff/pending
+   * - DR31
+     - A rail step from 3.0 to 1.4 V in 10 ns through 50 ohm onto the
+       storage, light range, 1 uA, tt. The gate follows the rail down and
+       the output decays from 0.99 to 0.59 V in 30 us, until power-good
+       falls at 120.5 us. At fast the output recovers at 86.8 us. Found on
+       the core before the rebudget, with and without the limit.
+     - minor, far faster than the loaded storage can fall
+     - Not fixed, the cause is not found. A collapse of IB_EA on the fast
+       fall is the likely one.
+     - the review's own deck (schematic, figures above); open as
+       rail_step_down in signoff/pending

@@ -3,8 +3,9 @@
 The regulator is linearised at its operating point into one nodal admittance
 matrix Y(s) = G + sC over the signal nodes of the error amplifier, the pass
 gate, the output, the divider and the bias lines. Rejection, loop gain, output
-noise and the output error all come from that matrix. The reference current is
-ideal, and the range logic is held on the rail that it sits on.
+noise and the output error all come from that matrix. The reference block enters
+through its own terminal admittances, and the range logic is held on the rail
+that it sits on.
 
 Parameters (conductances, capacitances, currents, noise and mismatch of each
 element) come from a JSON file that the model bench writes from operating-point
@@ -23,7 +24,7 @@ from rhorail import loopgain
 BOLTZMANN = 1.380649e-23
 
 # elements of the model, terminals as drain gate source bulk (transistors), a b bulk (kit
-# resistors), a b (capacitors and ideal resistors)
+# resistors), a b (capacitors and ideal resistors), and a block by its ports
 CIRCUIT = """
 * tail
 XPT1 tailm ib_ea vrect vrect
@@ -90,7 +91,8 @@ XPSW nh light_h vrect vrect
 XPOFF gate en vrect vrect
 XPP vout gate vrect vrect
 
-* bias lines, the reference current taken as ideal
+* bias lines and the reference block, whose noise and mismatch are left out
+XBIAS vrect vss ib_ea ib_pg bok
 XPB ib_ea ib_ea vrect vrect
 XPNS vbns ib_ea vrect vrect
 XNRS vbns vbns srs vss
@@ -125,7 +127,8 @@ RLOAD vout vss
 RREF vref vss
 """
 
-HELD = {"vrect": "rail", "vss": "ground"}
+# the power-good block's side of the reference is held
+HELD = {"vrect": "rail", "vss": "ground", "ib_pg": "ground", "bok": "rail"}
 # range and enable logic sits on one rail or the other
 LOGIC = ("light_h", "heavy_h", "en", "enb", "bleed")
 OUTPUT = "vout"
