@@ -306,15 +306,16 @@ rectifier's from its schematic.
 .. image:: datasheet_rejection.png
    :width: 80%
 
-Rail rejection of the heavy range. The model follows the extracted core within
-1 dB up to 300 kHz. It misses the narrow rejection peak near 1 MHz, where it
-reads up to 16 dB low.
+Rail rejection of the heavy range. Below 1 MHz the model reads 1 to 2 dB less
+than the extracted core. It places the narrow rejection peak near 1.7 MHz,
+where the extracted core has it near 1.3 MHz.
 
 .. image:: datasheet_noise.png
    :width: 80%
 
 Output noise density of the heavy range, the model against .noise. Integrated
-from 1 kHz to 10 MHz it is 212 uV (divider-only) and 221 uV (200 uA).
+from 1 kHz to 10 MHz, .noise gives 217 uV (divider-only) and 224 uV (200 uA),
+and the model 214 and 221 uV.
 
 .. image:: datasheet_loop.png
    :width: 80%
@@ -324,8 +325,8 @@ Loop gain broken between FB and FBIN in each range, divider-only and full load.
 .. image:: datasheet_load.png
    :width: 80%
 
-Output against load, mismatch-free. The light range moves 0.07 mV over 0 to
-20 uA and the heavy range 0.19 mV over 0 to 200 uA.
+Output against load, mismatch-free. The light range moves 0.06 mV over 0 to
+20 uA and the heavy range 0.16 mV over 0 to 200 uA.
 
 .. image:: datasheet_startup.png
    :width: 80%
@@ -348,22 +349,23 @@ Model
 
 python/rhorail/model.py linearises the regulator at its operating point into
 one nodal admittance matrix over the signal nodes of the error amplifier, the
-pass gate, the output, the divider and the bias lines. Each element enters
-with its terminal conductances and capacitances, its current noise and its
-mismatch, and rejection, loop gain, output noise and the output's spread all
-come from that matrix. The model bench (bench/model.py) solves the closed
-regulator at the corner on the extracted core, biases a copy of every element
-of the model at the core's net voltages with the kit's models at its
-schematic size, and reads the wiring capacitance from the extracted netlist.
-Mismatch comes from the kit's own deviations of threshold, current factor,
-width and length.
+pass gate, the output, the divider and the bias lines, with the reference
+block taken whole by its terminal admittances. Each element enters with its
+terminal conductances and capacitances, its current noise and its mismatch,
+and rejection, loop gain, output noise and the output's spread all come from
+that matrix. The model bench (bench/model.py) solves the closed regulator at
+the corner on the extracted core, biases a copy of every element of the model
+at the core's net voltages with the kit's models at its schematic size, and
+reads the wiring capacitance from the extracted netlist. Mismatch comes from
+the kit's own deviations of threshold, current factor, width and length. The
+reference block's noise and mismatch are left out.
 
-At tt the model's rejection at 100 kHz is 37.2 dB against 37.7 dB of the
-extracted core at divider-only load (0.53 dB apart), and 37.4 against 38.0 dB
-at 200 uA. The model misses the narrow rejection peak near 1 MHz that the
-extracted core shows (35.7 against 51.3 dB at 1 MHz). Its noise agrees within 1 %, its
-phase margins within 2 degrees of the loop bench, and its three-sigma output
-band within 1.7 mV of 30 ldo_dc samples (runs/model.txt).
+At tt the model's rejection at 100 kHz is 33.6 dB against 34.6 dB of the
+extracted core at divider-only load, and 34.0 against 35.1 dB at 200 uA
+(model_psrr, 1.06 dB at most). At slow and fast it reads 0.9 to 1.1 dB low at
+100 kHz. Its noise is within 3 %, its phase margins within 2 degrees of the
+loop bench, and its three-sigma output band within 4 mV of 30 ldo_dc samples
+(``make model-record``, runs/model.txt).
 
 .. list-table:: Output at three sigma of mismatch at tt, model against 30 ldo_dc samples on the extracted core (V)
    :header-rows: 1
@@ -374,20 +376,20 @@ band within 1.7 mV of 30 ldo_dc samples (runs/model.txt).
      - ldo_dc
    * - 1.4 V
      - light
-     - 0.9839 to 1.0159
-     - 0.9825 to 1.0170
+     - 0.9860 to 1.0139
+     - 0.9865 to 1.0153
    * - 1.4 V
      - heavy
-     - 0.9880 to 1.0117
-     - 0.9887 to 1.0100
+     - 0.9891 to 1.0108
+     - 0.9863 to 1.0142
    * - 3.0 V
      - light
-     - 0.9845 to 1.0153
-     - 0.9832 to 1.0165
+     - 0.9866 to 1.0133
+     - 0.9870 to 1.0148
    * - 3.0 V
      - heavy
-     - 0.9882 to 1.0117
-     - 0.9886 to 1.0105
+     - 0.9892 to 1.0108
+     - 0.9862 to 1.0145
 
 Open points
 -----------
@@ -399,9 +401,14 @@ with their figures.
   and 3.42 V, schematic). The input overvoltage clamp that would hold it is
   later work, as is a 2.45 GHz match.
 * After a 10 us short of VOUT on a rail held up by a bench supply, the output
-  overshoots to the rail before it recovers (design review DR28).
-* At two crossings of process, temperature, rail and passives, a few core
-  devices keep less than the 50 mV of saturation margin the core is budgeted
-  for, while every binding row still holds (design review DR29).
+  overshoots to the rail before it recovers (design review DR28). A current
+  limit on the pass device cured it, but its own loop oscillated (DR30), so
+  it is not in the design.
+* At ff and 70 C a few core devices sit in triode or keep less than the
+  50 mV of saturation margin the core is budgeted for, while every binding
+  row still holds (design review DR29).
+* A rail step from 3.0 to 1.4 V in 10 ns stops the light range's loop until
+  power-good falls (design review DR31). The loaded storage can't fall that
+  fast.
 * The planted cut of the folding cascodes to minimum length moves the
-  rejection at 100 kHz by only 0.6 dB, so the rejection row does not catch it.
+  rejection at 100 kHz by only 0.4 dB, so the rejection row does not catch it.

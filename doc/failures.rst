@@ -174,6 +174,23 @@ Rejection bench stalled on the extracted core
    converge directly; it moves the highest-impedance bias node by about
    2 uV.
 
+Light-range output spread at fast and 3.0 V
+   On the extracted core the light range's three-sigma output band at
+   fast and 3.0 V was 0.9604 to 1.0332 V, 0.4 mV inside the row, and
+   another draw of the 30 samples missed it (0.933 V). The loads XPLL and
+   XPLR sat about 50 mV in triode there, so their mismatch reached the
+   output with little loop gain to stop it. Longer loads (16/5 um), less
+   degeneration and a new split between load and cascode narrowed the band
+   to 0.9868 to 1.0147 V with the same second draw (design review DR29).
+
+Current limit that oscillated
+   A current limit on the pass device, tried for the overload release
+   (design review DR28), closed a loop through the gate, the sense node
+   and a pull-up node with no compensation. It oscillated at 14 MHz during
+   a short and under a load just above the limit, which the overload bench
+   did not see because it read the output only after the release. The
+   limit was not merged (DR30).
+
 Benches
 -------
 
@@ -226,8 +243,16 @@ Output spread twice that of the mismatch samples
 Planted cascode fault not caught by the rejection row
    The plan expected the folding cascodes cut to minimum length to fail the
    rejection row. On the extracted core the cut moves the rejection at
-   100 kHz from 37.71 to 37.09 dB at tt, because the damping network and the
-   loop, not the cascodes' output resistance, set it there. The cut doubles
-   the output impedance at divider-only load (5.8 to 11.3 ohm, model). The
-   fault stays in as a listed miss, and its second entry shows the model's
-   rejection moving with the circuit.
+   100 kHz from 34.63 to 34.22 dB at tt, because the damping network and the
+   loop, not the cascodes' output resistance, set it there. The fault stays
+   in as a listed miss, and its second entry shows the model's rejection
+   moving with the circuit.
+
+Rejection lost through the reference
+   With the reference current taken as ideal, the model read 1.7 dB more
+   rejection at 100 kHz than the extracted core at tt after the rebudget,
+   and 4.2 dB more at fast. The reference's own output moves with the rail:
+   with that output held by 1 GH and 1 F, the extracted core's rejection
+   rose by 2.8 dB at tt (a spot run on the rebudgeted core with the
+   unmerged current limit of DR30). The model now takes the reference block by its
+   terminal admittances at its own operating point.
