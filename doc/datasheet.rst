@@ -168,81 +168,81 @@ from ``make model-record`` (runs/model.txt).
      - schematic
    * - Output, light range (V)
      - 0 to 20 uA, 1.4 to 3.0 V
-     - 0.9604
+     - 0.9853
      -
-     - 1.033
+     - 1.016
      - extracted core
    * - Output, heavy range (V)
      - 0 to 200 uA, 1.4 to 3.0 V
-     - 0.9882
+     - 0.9861
      -
-     - 1.011
+     - 1.016
      - extracted core
    * - Quiescent current, light range (uA)
      - tt
      -
-     - 3.80
+     - 3.81
      -
      - extracted core
    * - Quiescent current, heavy range (uA)
      - tt
      -
-     - 20.8
+     - 20.9
      -
      - extracted core
    * - Phase margin (deg)
-     - each range, divider-only and full load
-     - 61.1
+     - each range, divider-only and full load, 1.4 V to the corner's rail
+     - 60.0
      -
      -
      - extracted core
    * - Gain margin (dB)
-     - each range, divider-only and full load
-     - 27.2
+     - each range, divider-only and full load, 1.4 V to the corner's rail
+     - 25.4
      -
      -
      - extracted core
    * - Rail rejection at 100 kHz (dB)
      - heavy range, divider-only and 200 uA
-     - 35.3
-     - 37.7
+     - 33.2
+     - 34.6
      -
      - extracted core
    * - Rail rejection at 100 kHz (dB)
      - heavy range, tt
      -
-     - 37.2
+     - 33.6
      -
      - model
    * - Droop (mV)
      - 10 to 150 uA in 1 ns, heavy range
      -
-     - 59.3
-     - 65.0
+     - 60.8
+     - 66.5
      - extracted core
    * - Output at 0.95 V after a rail step to 1.8 V (us)
      - either range
      -
-     - 6.3
-     - 9.3
+     - 6.0
+     - 9.1
      - extracted core
    * - Output noise, 1 kHz to 10 MHz (uV rms)
      - heavy range, estimate from .noise
      -
-     - 221
-     - 244
+     - 224
+     - 250
      - extracted core
    * - Output excursion on a range change (mV)
      - no load, 1.4 and 3.0 V
      -
      -
-     - 28.6
+     - 12.0
      - extracted core
    * - Droop 1 us after LIGHT falls (mV)
      - 0 to 150 uA step
      -
      -
-     - 86.1
+     - 77.6
      - extracted core
 
 Using the regulator
@@ -253,8 +253,8 @@ Light range
 
 Drive LIGHT high from logic supplied by VOUT. The amplifier then runs on a
 0.3 uA tail with 5 pF of compensation and the whole IP draws 3.8 uA at tt with
-no load. Loads up to 20 uA are served. The output stays within 0.960 and
-1.033 V over rail, load and mismatch at three sigma. The light range's
+no load. Loads up to 20 uA are served. The output stays within 0.985 and
+1.016 V over rail, load and mismatch at three sigma. The light range's
 bandwidth is about a tenth of the heavy range's, so load steps of more than a
 few microamperes belong in the heavy range.
 
@@ -263,17 +263,17 @@ Heavy range
 
 Drive LIGHT low, wait at least 1 us, then apply loads above 20 uA. The tail
 rises to 2 uA, the compensation falls to 2.7 pF, a 125 kohm bleeder holds 8 uA
-on the output and the whole IP draws 20.8 uA at tt. A 10 to 150 uA load step
-with 1 ns edges into 100 pF dips the output by at most 65 mV. A 0 to 150 uA
-step 1 us after LIGHT falls dips it by at most 86 mV.
+on the output and the whole IP draws 20.9 uA at tt. A 10 to 150 uA load step
+with 1 ns edges into 100 pF dips the output by at most 67 mV. A 0 to 150 uA
+step 1 us after LIGHT falls dips it by at most 78 mV.
 
 Changing range in regulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The range can change at any time while the output regulates. The switched
 compensation plates are parked on a replica of the folding node while they are
-out, so reconnecting them moves the output by at most 20 mV (to light) and
-29 mV (to heavy) with no load.
+out, so reconnecting them moves the output by at most 7 mV (to light) and
+12 mV (to heavy) with no load.
 
 Start-up and power-good
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -281,7 +281,7 @@ Start-up and power-good
 PGOOD rises when VRECT passes 1.30 V (1.296 to 1.311 V over the corners) and
 falls 0.2 V lower. It enables the regulator, which holds the heavy range until
 the output passes about 0.9 V whatever LIGHT says, so that the first ramp is
-fast. After a rail step to 1.8 V the output reaches 0.95 V within 9.3 us at
+fast. After a rail step to 1.8 V the output reaches 0.95 V within 9.1 us at
 every corner. From an empty storage at tt, power-good trips at 19.9 us and the
 output reaches 0.95 V at 21.6 us (``make coldstart``, runs/coldstart.txt,
 schematic). Charging the 100 pF output costs about 100 pC, which the 1 nF

@@ -29,7 +29,7 @@ the electrical characteristics and a recipe for each load range.
 ## Results
 
 The figures below come from one whole run of the CI job on a clean clone with
-an empty HOME (2026-12-25, commit f9d9c05), in which every regulator deck
+an empty HOME (2026-12-25, commit 6507ff7), in which every regulator deck
 simulated the extracted core (layout/core.tcl) and the other blocks their
 schematics. The sign-off command's own table calls these rows "schematic",
 although the core in each regulator deck is the extracted one (its netlist
@@ -39,54 +39,54 @@ plus three sigma of 30 mismatch samples at 1.4 and 3.0 V. Every row is met
 (41 of 41). model_psrr is the model's rejection at 100 kHz against the
 extracted core's at tt, the larger difference of the two loads. The run's
 verdict was SIGNOFF OPEN, because the planted fault fault_cascode_length is
-not caught by the rejection row (signoff/pending). The whole job took 35
-minutes on a machine shared with other simulations.
+not caught by the rejection row (signoff/pending). The whole job took 22
+minutes.
 
 | Row | Limit | tt | Worst (where) | Netlist |
 |---|---|---|---|---|
 | rail_40u | at least 1.4 V | 2.817 | 2.569 (fast) | schematic |
 | chain_typ | at least 0.96 and at most 1.04 V | 1.001 | 1.001 (tt) to 1.001 (tt) | extracted core |
-| chain_corners | at least 0.96 and at most 1.04 V | 1.001 | 1 (slow) to 1.001 (fast) | extracted core |
-| vout_light_min | at least 0.96 V | - | 0.9604 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
-| vout_light_max | at most 1.04 V | - | 1.033 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
-| vout_heavy_min | at least 0.96 V | - | 0.9882 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
-| vout_heavy_max | at most 1.04 V | - | 1.011 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
-| pm_light_min_load | at least 50 deg | 64.23 | 63.61 (slow) | extracted core |
-| pm_light_max_load | at least 50 deg | 89 | 87.77 (fast) | extracted core |
-| pm_heavy_min_load | at least 50 deg | 61.11 | 61.11 (tt) | extracted core |
-| pm_heavy_max_load | at least 50 deg | 90.3 | 87.16 (fast) | extracted core |
-| gm_light_min_load | at least 10 dB | 29.38 | 29.38 (tt) | extracted core |
-| gm_light_max_load | at least 10 dB | 33.88 | 33.88 (tt) | extracted core |
-| gm_heavy_min_load | at least 10 dB | 32.39 | 30.46 (fast) | extracted core |
-| gm_heavy_max_load | at least 10 dB | 27.81 | 27.29 (fast) | extracted core |
-| psrr_100k | at least 26 dB | 37.71 | 35.34 (slow) | extracted core |
-| droop | at most 120 mV | 59.33 | 62.22 (fast) | extracted core |
-| iq_light | at most 4 uA | 3.805 | 3.805 (tt) | extracted core |
-| iq_heavy | at most 25 uA | 20.81 | 20.81 (tt) | extracted core |
+| chain_corners | at least 0.96 and at most 1.04 V | 1.001 | 0.9996 (slow) to 1.001 (fast) | extracted core |
+| vout_light_min | at least 0.96 V | - | 0.9853 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
+| vout_light_max | at most 1.04 V | - | 1.016 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
+| vout_heavy_min | at least 0.96 V | - | 0.9861 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
+| vout_heavy_max | at most 1.04 V | - | 1.016 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
+| pm_light_min_load | at least 50 deg | 63.5 | 62.99 (slow) | extracted core |
+| pm_light_max_load | at least 50 deg | 88.34 | 87.12 (fast) | extracted core |
+| pm_heavy_min_load | at least 50 deg | 59.96 | 59.96 (tt) | extracted core |
+| pm_heavy_max_load | at least 50 deg | 88.64 | 85.21 (fast) | extracted core |
+| gm_light_min_load | at least 10 dB | 27.61 | 26.92 (fast) | extracted core |
+| gm_light_max_load | at least 10 dB | 32.06 | 32.06 (tt) | extracted core |
+| gm_heavy_min_load | at least 10 dB | 30.61 | 29.09 (fast) | extracted core |
+| gm_heavy_max_load | at least 10 dB | 29.27 | 29.19 (slow) | extracted core |
+| psrr_100k | at least 26 dB | 34.63 | 33.18 (fast) | extracted core |
+| droop | at most 120 mV | 60.77 | 64.03 (fast) | extracted core |
+| iq_light | at most 4 uA | 3.809 | 3.809 (tt) | extracted core |
+| iq_heavy | at most 25 uA | 20.86 | 20.86 (tt) | extracted core |
 | pg_rise | at least 1.25 and at most 1.35 V | 1.304 | 1.296 (fast) to 1.311 (slow) | schematic |
 | pg_hysteresis | at least 0.1 V | 0.2112 | 0.1968 (fast) | schematic |
-| t_start | at most 20 us | 6.309 | 9.343 (slow) | extracted core |
+| t_start | at most 20 us | 6.048 | 9.065 (slow) | extracted core |
 | iref_start | at least 0.05 uA | 0.194 | 0.154 (slow) | schematic |
-| model_psrr | at most 3 dB | 0.567 | 0.567 (tt) | model against extracted core |
-| noise (stretch) | at most 300 uV | 221.4 | 243.6 (fast) | extracted core |
+| model_psrr | at most 3 dB | 1.063 | 1.063 (tt) | model against extracted core |
+| noise (stretch) | at most 300 uV | 224.1 | 250.3 (fast) | extracted core |
 | rect_eff_peak (stretch) | at least 30 % | 57.88 | 57.88 (tt) | schematic |
-| vout_rail_119 | at least 0.96 and at most 1.04 V | 0.9999 | 0.9999 (slow) to 1 (fast) | extracted core |
-| toggle_to_light | at most 40 mV | 15.79, 13.35 | 20.11 (fast_vdd_1.4) | extracted core |
-| toggle_to_heavy | at most 40 mV | 21.11, 19.56 | 28.58 (fast_vdd_1.4) | extracted core |
-| toggle_heavy_load | at most 120 mV | 84.43, 78.92 | 86.13 (slow_vdd_1.4) | extracted core |
-| step_light_overshoot | at most 20 % | 0.052 | 0.169 (slow) | extracted core |
-| step_heavy_overshoot | at most 20 % | 0.648 | 1.395 (fast) | extracted core |
-| lv_stress | at most 1.5 V | 1.041 | 1.041 (tt) | extracted core |
-| psrr_100k_low_rail | at least 26 dB | 36.25 | 36.12 (fast_vdd_1.4) | extracted core |
-| droop_low_rail | at most 120 mV | 60.64 | 64.97 (fast_vdd_1.4) | extracted core |
-| pm_low_rail_light_0 | at least 50 deg | 64.84 | 64.84 (tt_vdd_1.4) | extracted core |
-| gm_low_rail_light_0 | at least 10 dB | 29.22 | 27.72 (fast_vdd_1.4) | extracted core |
-| pm_low_rail_light_max | at least 50 deg | 89.22 | 88.29 (fast_vdd_1.4) | extracted core |
-| gm_low_rail_light_max | at least 10 dB | 35.23 | 33.7 (fast_vdd_1.4) | extracted core |
-| pm_low_rail_heavy_0 | at least 50 deg | 61.19 | 61.19 (tt_vdd_1.4) | extracted core |
-| gm_low_rail_heavy_0 | at least 10 dB | 32.32 | 29.99 (fast_vdd_1.4) | extracted core |
-| pm_low_rail_heavy_max | at least 50 deg | 90.25 | 87.14 (fast_vdd_1.4) | extracted core |
-| gm_low_rail_heavy_max | at least 10 dB | 27.86 | 27.18 (fast_vdd_1.4) | extracted core |
+| vout_rail_119 | at least 0.96 and at most 1.04 V | 1 | 1 (slow) to 1 (fast) | extracted core |
+| toggle_to_light | at most 40 mV | 3.304, 3.379 | 6.582 (fast_vdd_3.0) | extracted core |
+| toggle_to_heavy | at most 40 mV | 6.485, 5.654 | 12.04 (fast_vdd_1.4) | extracted core |
+| toggle_heavy_load | at most 120 mV | 76.79, 73.52 | 77.56 (slow_vdd_1.4) | extracted core |
+| step_light_overshoot | at most 20 % | 0.051 | 0.164 (slow) | extracted core |
+| step_heavy_overshoot | at most 20 % | 0.900 | 1.863 (fast) | extracted core |
+| lv_stress | at most 1.5 V | 1.04 | 1.04 (tt) | extracted core |
+| psrr_100k_low_rail | at least 26 dB | 33.98 | 33.98 (tt_vdd_1.4) | extracted core |
+| droop_low_rail | at most 120 mV | 61.82 | 66.48 (fast_vdd_1.4) | extracted core |
+| pm_low_rail_light_0 | at least 50 deg | 64.1 | 64.1 (tt_vdd_1.4) | extracted core |
+| gm_low_rail_light_0 | at least 10 dB | 27.41 | 25.39 (fast_vdd_1.4) | extracted core |
+| pm_low_rail_light_max | at least 50 deg | 88.53 | 87.53 (fast_vdd_1.4) | extracted core |
+| gm_low_rail_light_max | at least 10 dB | 32.74 | 32.03 (fast_vdd_1.4) | extracted core |
+| pm_low_rail_heavy_0 | at least 50 deg | 60.06 | 60.06 (tt_vdd_1.4) | extracted core |
+| gm_low_rail_heavy_0 | at least 10 dB | 30.48 | 28.61 (fast_vdd_1.4) | extracted core |
+| pm_low_rail_heavy_max | at least 50 deg | 88.64 | 85.21 (fast_vdd_1.4) | extracted core |
+| gm_low_rail_heavy_max | at least 10 dB | 29.13 | 29.13 (tt_vdd_1.4) | extracted core |
 
 rail_40u is the rail at which the storage's charge rate at 40 uA falls to zero,
 interpolated between two preset runs whose slopes have opposite signs and whose
@@ -128,6 +128,10 @@ Runs too long or too special for CI write committed records under runs/:
 | make crossings | runs/crossings.txt | each block's shortest bench at the crossings of process, temperature, rail and passives |
 | make rail-light | runs/rail_light.txt | the rectifier's rail into 1 uA at every corner |
 | make model-record | runs/model.txt | the model against the extracted core at every corner, and its output band against 30 ldo_dc samples at tt |
+
+runs/headroom_attempts.txt and runs/overload_attempts.txt keep the steps
+tried on design review DR29 (headroom at the crossings) and DR28 (overload
+release), each with the commands that made its figures.
 
 ## Tools
 
