@@ -13,6 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from rhorail import figures  # noqa: E402
+
 CORNERS = ("tt", "slow", "fast")
 HEAVY = ("heavy_0", "heavy_max")
 RANGES = ("light", "heavy")
@@ -26,24 +30,17 @@ class RecordError(Exception):
     pass
 
 
-def figures(path):
+def read_figures(path):
     if not path.is_file():
         raise RecordError(f"{path}: no such file")
-    found = {}
-    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", path.read_text()):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise RecordError(f"{path}: {name} is not a number: {value!r}") from None
+    found = figures.parse(path.read_text())
     if not found:
         raise RecordError(f"{path}: no figures")
     return found
 
 
 def need(found, name, where):
-    if name not in found or not math.isfinite(found[name]):
-        raise RecordError(f"{where}: no {name}")
-    return found[name]
+    return figures.number(found, name, RecordError, where)
 
 
 def sweep(path):
@@ -92,7 +89,7 @@ def record(model_runs, rail_runs, ldo_dc_values, out):
     checked = []
     for corner in CORNERS:
         folder = model_runs / corner
-        found = figures(folder / "command.log")
+        found = read_figures(folder / "command.log")
         for case in HEAVY:
             data = sweep(folder / f"rejection_model_{case}.txt")
             cells = []
@@ -109,7 +106,7 @@ def record(model_runs, rail_runs, ldo_dc_values, out):
               f"{'corner':8}{'case':11}{'rej_100k_db':>18}{'noise_uv_rms':>18}{'vout_v':>20}{'pm_deg':>9}{'gm_db':>8}"]
     for corner in CORNERS:
         where = model_runs / corner / "command.log"
-        found = figures(where)
+        found = read_figures(where)
         for case in ("heavy_0", "heavy_max", "light_0", "light_max"):
             rejection = noise = "-"
             if case in HEAVY:
@@ -125,7 +122,7 @@ def record(model_runs, rail_runs, ldo_dc_values, out):
               f"{'rail_v':8}{'range':8}{'model':>20}{'ldo_dc':>20}"]
     for rail in (1.4, 3.0):
         where = rail_runs / f"tt_vdd_{rail}" / "command.log"
-        found = figures(where)
+        found = read_figures(where)
         for name in RANGES:
             if (name, rail) not in bands:
                 raise RecordError(f"{ldo_dc_values}: no {name} range at {rail} V")
@@ -140,7 +137,7 @@ def record(model_runs, rail_runs, ldo_dc_values, out):
 
 
 def check(command_log, recorded):
-    fresh = figures(command_log)
+    fresh = read_figures(command_log)
     if not recorded.is_file():
         raise RecordError(f"{recorded}: no such file")
     kept = dict(re.findall(r"(?m)^figure tt (\w+) = (\S+)$", recorded.read_text()))

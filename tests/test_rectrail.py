@@ -112,7 +112,7 @@ def test_read_points():
 
 
 def test_read_points_missing_fails():
-    with pytest.raises(RailError, match="missing preset_3"):
+    with pytest.raises(RailError, match="no preset_3"):
         rectrail.read_points(log(2), 3)
 
 

@@ -1,8 +1,6 @@
 """Datasheet curves at the typical corner, from the runs of signoff sim --out RUNS/BENCH."""
 
 import io
-import math
-import re
 import sys
 from pathlib import Path
 
@@ -16,14 +14,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import MultipleLocator  # noqa: E402
 
-from rhorail import loopgain  # noqa: E402
+from rhorail import figures, loopgain  # noqa: E402
 from rhorail.wrdata import read_columns  # noqa: E402
 
 CORNER = "tt"
 AT_CORNER = "at tt (1.8 V, 27 C)"
 SIZE_INCHES = (8, 5)
 DPI = 100
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 HEAVY_CASES = (("heavy_0", "divider only"), ("heavy_max", "200 uA"))
 LOOP_CASES = (("light_0", "light, divider only"), ("light_max", "light, 20 uA"),
@@ -53,26 +50,15 @@ def read_log(path):
     """Every 'name = value' line of a bench log, as text. A log with an error line is refused."""
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
-    found = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+    text = path.read_text(errors="replace")
+    for number, line in enumerate(text.splitlines(), 1):
         if line.startswith("error:"):
             raise DatasheetError(f"{path}:{number}: {line.strip()}")
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = match.group(2)
-    return found
+    return figures.parse(text)
 
 
 def number(found, name, path):
-    if name not in found:
-        raise DatasheetError(f"{path}: no {name}")
-    try:
-        value = float(found[name])
-    except ValueError:
-        raise DatasheetError(f"{path}: {name} is not a number: {found[name]!r}") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{path}: {name} is not finite")
-    return value
+    return figures.number(found, name, DatasheetError, path)
 
 
 def columns(path, count, meaning):

@@ -2,14 +2,14 @@
 
 import collections
 import math
-import re
+
+from rhorail import figures
 
 WINDOW_V = 0.05
 STEP_V = 0.02
 FIRST_PRESETS_V = (1.4, 2.2, 3.0, 3.8)
 PASSES = 4
 QUANTITIES = ("preset", "mean", "slope")
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 Point = collections.namedtuple("Point", "preset_v mean_v slope_vps")
 
@@ -19,27 +19,9 @@ class RailError(Exception):
 
 
 def read_points(text, count):
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match:
-            found[match.group(1)] = match.group(2)
-    points = []
-    for index in range(1, count + 1):
-        fields = []
-        for quantity in QUANTITIES:
-            name = f"{quantity}_{index}"
-            if name not in found:
-                raise RailError(f"missing {name}")
-            try:
-                value = float(found[name])
-            except ValueError:
-                raise RailError(f"{name} is not a number: {found[name]!r}") from None
-            if not math.isfinite(value):
-                raise RailError(f"{name} is not finite")
-            fields.append(value)
-        points.append(Point(*fields))
-    return points
+    found = figures.parse(text)
+    return [Point(*(figures.number(found, f"{quantity}_{index}", RailError) for quantity in QUANTITIES))
+            for index in range(1, count + 1)]
 
 
 def bracket(points):
