@@ -306,8 +306,8 @@ rectifier's from its schematic.
 .. image:: datasheet_rejection.png
    :width: 80%
 
-Rail rejection of the heavy range. Below 1 MHz the model reads 1 to 2 dB less
-than the extracted core. It places the narrow rejection peak near 1.7 MHz,
+Rail rejection of the heavy range. Up to 400 kHz the model reads 1 to 2 dB
+less than the extracted core. It places the narrow rejection peak near 1.7 MHz,
 where the extracted core has it near 1.3 MHz.
 
 .. image:: datasheet_noise.png

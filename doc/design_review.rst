@@ -46,8 +46,9 @@ Findings on the first plan
      - Nodal model of folding node, gate, output and divider tap, with
        parameters from operating-point runs.
      - model bench (bench/model.py) and model_psrr: at tt the model gives
-       37.18 dB against the extracted core's 37.71 dB at divider-only load
-       and 37.39 against 37.96 dB at 200 uA; ``make model-record``
+       33.57 dB against the extracted core's 34.63 dB at divider-only load
+       and 34.03 against 35.06 dB at 200 uA (CI run on commit 6507ff7);
+       ``make model-record``
        (runs/model.txt) compares it at every corner
    * - DR4
      - A short rectifier transient reads the preset. A true rail of 1.30 V
@@ -253,7 +254,7 @@ is covered by a bench, a row or a committed record.
        cascodes with their wells on their sources, a VBNC diode over a
        resistor that sets the folding nodes' level, a VBP replica of the
        mirror branch whose current follows the range, 12 um folding
-       cascodes and a 200 um pass device.
+       cascodes (36 um since DR29) and a 200 um pass device.
      - make headroom, runs/headroom.txt (every amplifier device at least
        50 mV above saturation at slow in both ranges); psrr_100k at every
        corner

@@ -95,36 +95,36 @@ def note(benches, kind):
 
 # curves
 
-def rejection(runs):
+def model_against_core(runs, stem, meaning, scale, core_label, xlabel, ylabel, title):
+    """Both heavy cases of a model bench sweep: the extracted core solid, the model dashed."""
     folder = run_folder(runs, "model")
     plot, axis = new_figure()
+    draw = axis.semilogx if scale is None else axis.loglog
+    factor = 1.0 if scale is None else scale
     for (case, label), color in zip(HEAVY_CASES, ("tab:blue", "tab:red")):
-        data = columns(folder / f"rejection_model_{case}.txt", 3, "frequency_hz, model_db, transistors_db")
-        axis.semilogx(data[:, 0], data[:, 2], color=color, label=f"{label}, extracted core")
-        axis.semilogx(data[:, 0], data[:, 1], color=color, linestyle="--", label=f"{label}, model")
+        data = columns(folder / f"{stem}_{case}.txt", 3, meaning)
+        draw(data[:, 0], data[:, 2] * factor, color=color, label=f"{label}, {core_label}")
+        draw(data[:, 0], data[:, 1] * factor, color=color, linestyle="--", label=f"{label}, model")
     axis.set_xlim(1e3, 1e7)
-    axis.set_xlabel("ripple frequency (Hz)")
-    axis.set_ylabel("rejection, VRECT to VOUT (dB)")
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
-    title = f"Rail ripple rejection, heavy range, {AT_CORNER}, model and extracted core"
-    return titled(plot, title), note(["model"], f"model against the {EXTRACTED}")
+    return titled(plot, f"{title}, heavy range, {AT_CORNER}, model and extracted core"), \
+        note(["model"], f"model against the {EXTRACTED}")
+
+
+def rejection(runs):
+    return model_against_core(runs, "rejection_model", "frequency_hz, model_db, transistors_db", None,
+                              "extracted core", "ripple frequency (Hz)", "rejection, VRECT to VOUT (dB)",
+                              "Rail ripple rejection")
 
 
 def noise(runs):
-    folder = run_folder(runs, "model")
-    plot, axis = new_figure()
-    for (case, label), color in zip(HEAVY_CASES, ("tab:blue", "tab:red")):
-        data = columns(folder / f"noise_model_{case}.txt", 3, "frequency_hz, model_v_rthz, transistors_v_rthz")
-        axis.loglog(data[:, 0], data[:, 2] * 1e6, color=color, label=f"{label}, extracted core (.noise)")
-        axis.loglog(data[:, 0], data[:, 1] * 1e6, color=color, linestyle="--", label=f"{label}, model")
-    axis.set_xlim(1e3, 1e7)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output noise density (uV/rtHz)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend()
-    title = f"Output noise density, heavy range, {AT_CORNER}, model and extracted core"
-    return titled(plot, title), note(["model"], f"model against the {EXTRACTED}")
+    # densities in uV/rtHz on log axes
+    return model_against_core(runs, "noise_model", "frequency_hz, model_v_rthz, transistors_v_rthz", 1e6,
+                              "extracted core (.noise)", "frequency (Hz)", "output noise density (uV/rtHz)",
+                              "Output noise density")
 
 
 def loop(runs):
