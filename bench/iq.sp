@@ -9,13 +9,13 @@ vstepa srca 0 pwl(0 0 1u 0 1.01u {vdd})
 rsrca srca vrecta 50
 xstorea vrecta 0 cap_cmim w=816u l=816u
 xbiasa vrecta 0 ib_eaa ib_pga boka ibias
-xgooda vrecta 0 vrefa ib_pga boka pgooda pgood
+xgooda vrecta 0 vrefa ib_pga boka ena pgood
 vrefa vrefsrca 0 0.4
 rrefa vrefsrca vrefa 10k
 vsela selsrca 0 0
 rsela selsrca sela 10k
 xdrivea sela lighta vouta 0 lightdrv
-xldoa vrecta 0 vouta fba fba vrefa ib_eaa pgooda lighta ldo
+xldoa vrecta 0 vouta fba fba vrefa ib_eaa ena lighta pgooda ldo
 xloada vouta 0 cap_cmim w=258u l=258u
 
 * heavy range requested
@@ -23,13 +23,13 @@ vstepb srcb 0 pwl(0 0 1u 0 1.01u {vdd})
 rsrcb srcb vrectb 50
 xstoreb vrectb 0 cap_cmim w=816u l=816u
 xbiasb vrectb 0 ib_eab ib_pgb bokb ibias
-xgoodb vrectb 0 vrefb ib_pgb bokb pgoodb pgood
+xgoodb vrectb 0 vrefb ib_pgb bokb enb pgood
 vrefb vrefsrcb 0 0.4
 rrefb vrefsrcb vrefb 10k
 vselb selsrcb 0 {vlogic}
 rselb selsrcb selb 10k
 xdriveb selb lightb voutb 0 lightdrv
-xldob vrectb 0 voutb fbb fbb vrefb ib_eab pgoodb lightb ldo
+xldob vrectb 0 voutb fbb fbb vrefb ib_eab enb lightb pgoodb ldo
 xloadb voutb 0 cap_cmim w=258u l=258u
 
 .control

@@ -11,7 +11,7 @@ vdd src 0 {vdd}
 rsrc src vrect 50
 xstore vrect 0 cap_cmim w=816u l=816u
 xbias vrect 0 ib_ea ib_pg bok ibias
-xgood vrect 0 vref ib_pg bok pgood pgood
+xgood vrect 0 vref ib_pg bok en pgood
 vref vrefsrc 0 0.4
 rref vrefsrc vref 10k
 
@@ -20,7 +20,7 @@ vsel selsrc 0 {lightrange ? 0 : vlogic}
 rsel selsrc sel 10k
 xdrive sel light vout 0 lightdrv
 
-xldo vrect 0 vout fb fb vref ib_ea pgood light ldo
+xldo vrect 0 vout fb fb vref ib_ea en light pgood ldo
 xload vout 0 cap_cmim w=258u l=258u
 
 * resistive load, since a current sink leaves newton without a floor on vout
@@ -31,7 +31,7 @@ isense 0 sense 1u
 xsense sense 0 0 rppd w=0.5u l=40u
 
 * the latches have two states at the operating point, so newton is pointed at the one of the range
-.nodeset v(vout)=1 v(pgood)={vdd} v(bok)={vdd} v(light)={lightrange} v(xldo.light_h)={lightrange ? vdd : 0}
+.nodeset v(vout)=1 v(en)={vdd} v(pgood)={vdd} v(bok)={vdd} v(light)={lightrange} v(xldo.light_h)={lightrange ? vdd : 0}
 + v(xldo.xa)={lightrange ? 0 : vdd} v(xldo.xb)={lightrange ? vdd : 0} v(xldo.ok)={vdd} v(xldo.okb)=0
 
 .control

@@ -9,7 +9,7 @@ vdd src 0 pwl(0 {poweron ? 0 : vdd} 0.1u {poweron ? 0 : vdd} 0.11u {vdd})
 rsrc src vrect 50
 xstore vrect 0 cap_cmim w=816u l=816u
 xbias vrect 0 ib_ea ib_pg bok ibias
-xgood vrect 0 vref ib_pg bok pgood pgood
+xgood vrect 0 vref ib_pg bok en pgood
 vref vrefsrc 0 0.4
 rref vrefsrc vref 10k
 
@@ -18,7 +18,7 @@ vsel selsrc 0 {lightrange ? 0 : vlogic}
 rsel selsrc sel 10k
 xdrive sel light vout 0 lightdrv
 
-xldo vrect 0 vout fb fbin vref ib_ea pgood light ldo
+xldo vrect 0 vout fb fbin vref ib_ea en light pgood ldo
 xload vout 0 cap_cmim w=258u l=258u
 
 * resistive load, since a current sink leaves newton without a floor on vout

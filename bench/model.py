@@ -33,7 +33,7 @@ RANGES = (("light", ("light_0", "light_max")), ("heavy", HEAVY))
 
 # where each level of the model is read: core ports by their bench nets, the rest by hierarchy
 CORE_PORTS = {"vrect": "vrect", "vout": "vout", "fbin": "fb", "vref": "vref", "ib_ea": "ib_ea",
-              "en": "pgood", "light_h": "xldo.light_h"}
+              "en": "en", "light_h": "xldo.light_h"}
 OUTPUT_NETS = {"vout": "vout", "fb": "fb"}
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4,
              "rppd": 3, "rhigh": 3, "cap_cmim": 2, "ibias": 5}

@@ -12,7 +12,7 @@ xstore vrect 0 cap_cmim w=816u l=816u
 
 * bias, power-good and reference
 xbias vrect 0 ib_ea ib_pg bok ibias
-xgood vrect 0 vref ib_pg bok pgood pgood
+xgood vrect 0 vref ib_pg bok en pgood
 vref vrefsrc 0 0.4
 rref vrefsrc vref 10k
 
@@ -20,7 +20,7 @@ vsel selsrc 0 {lightrange ? 0 : vlogic}
 rsel selsrc sel 10k
 xdrive sel light vout 0 lightdrv
 
-xldo vrect 0 vout fb fb vref ib_ea pgood light ldo
+xldo vrect 0 vout fb fb vref ib_ea en light pgood ldo
 xload vout 0 cap_cmim w=258u l=258u
 
 * 1 ohm short from 30 us to 40 us, a bench switch outside the regulator

@@ -12,17 +12,17 @@ rref sref ref 10k
 
 xbias vrect 0 ibea ibpg bok ibias
 xtermea ibea ibea vrect vrect sg13_hv_pmos w=1u l=2u
-xpgood vrpg 0 ref ibpg bok pgood pgood
+xpgood vrpg 0 ref ibpg bok en pgood
 
 * enable input of the regulator
-xcen pgood 0 cap_cmim w=5.77u l=5.77u
+xcen en 0 cap_cmim w=5.77u l=5.77u
 
 .control
 set num_threads=1
-save vrect pgood vpgood#branch
+save vrect en vpgood#branch
 tran 100n 300u
 
-let level = v(pgood) - 0.5 * v(vrect)
+let level = v(en) - 0.5 * v(vrect)
 let rise = -1e30
 let fall = -1e30
 let ipg = -1e30
@@ -36,11 +36,11 @@ meas tran rise find v(vrect) when level=0 rise=1 from=$&tstart
 meas tran fall find v(vrect) when level=0 fall=1 from=$&tstart
 meas tran ipg avg i(vpgood) from=195u to=200u
 if rise < -1e29
-  echo "error: rise_v, PGOOD never rose"
+  echo "error: rise_v, EN never rose"
   quit 1
 end
 if fall < -1e29
-  echo "error: fall_v, PGOOD never fell"
+  echo "error: fall_v, EN never fell"
   quit 1
 end
 if ipg < -1e29
@@ -64,7 +64,7 @@ echo "hyst_v = $&hyst_v"
 echo "idd_ua = $&idd_ua"
 echo "pg_edges = $&pg_edges"
 if abs(edges - 2) > 0.01
-  echo "error: pg_edges, PGOOD switched $&pg_edges times, expected 2"
+  echo "error: pg_edges, EN switched $&pg_edges times, expected 2"
   quit 1
 end
 quit 0

@@ -11,7 +11,7 @@ vdd src 0 dc {vdd} ac 1
 rsrc src vrect 50
 xstore vrect 0 cap_cmim w=816u l=816u
 xbias vrect 0 ib_ea ib_pg bok ibias
-xgood vrect 0 vref ib_pg bok pgood pgood
+xgood vrect 0 vref ib_pg bok en pgood
 vref vrefsrc 0 0.4
 rref vrefsrc vref 10k
 
@@ -20,12 +20,12 @@ vsel selsrc 0 {vlogic}
 rsel selsrc sel 10k
 xdrive sel light vout 0 lightdrv
 
-xldo vrect 0 vout fb fb vref ib_ea pgood light ldo
+xldo vrect 0 vout fb fb vref ib_ea en light pgood ldo
 xload vout 0 cap_cmim w=258u l=258u
 rload vout 0 {rload}
 
 * the latches have two states at the operating point, so newton is pointed at the enabled heavy one
-.nodeset v(vout)=1 v(pgood)={vdd} v(bok)={vdd} v(light)=0 v(xldo.light_h)=0
+.nodeset v(vout)=1 v(en)={vdd} v(pgood)={vdd} v(bok)={vdd} v(light)=0 v(xldo.light_h)=0
 + v(xldo.xa)={vdd} v(xldo.xb)=0 v(xldo.ok)={vdd} v(xldo.okb)=0
 
 .control

@@ -8,7 +8,7 @@ vstep src 0 pwl(0 0 1u 0 1.01u {vdd})
 rsrc src vrect 50
 xstore vrect 0 cap_cmim w=816u l=816u
 xbias vrect 0 ib_ea ib_pg bok ibias
-xgood vrect 0 vref ib_pg bok pgood pgood
+xgood vrect 0 vref ib_pg bok en pgood
 vref vrefsrc 0 0.4
 rref vrefsrc vref 10k
 
@@ -16,7 +16,7 @@ rref vrefsrc vref 10k
 vsel selsrc 0 pwl(0 {vlogic} 40u {vlogic} 40.001u 0 80u 0 80.001u {vlogic})
 rsel selsrc sel 1k
 xdrive sel light vout 0 lightdrv
-xldo vrect 0 vout fb fb vref ib_ea pgood light ldo
+xldo vrect 0 vout fb fb vref ib_ea en light pgood ldo
 xload vout 0 cap_cmim w=258u l=258u
 
 * a heavy-range load 1 us after LIGHT falls

@@ -15,10 +15,10 @@ DECK = ROOT / "bench" / "stress.sp"
 LEVELS = (
     ("ldo_core", ROOT / "spice" / "ldo_core.sp",
      {"VRECT": "vrect", "VSS": "0", "VOUT": "vout", "FBIN": "fb", "VREF": "vref", "IB_EA": "ib_ea",
-      "EN": "pgood", "LIGHT_H": "xldo.light_h"}, "xldo.xcore"),
+      "EN": "en", "LIGHT_H": "xldo.light_h"}, "xldo.xcore"),
     ("ldo", ROOT / "spice" / "ldo.sp",
      {"VRECT": "vrect", "VSS": "0", "VOUT": "vout", "FB": "fb", "FBIN": "fb", "VREF": "vref",
-      "IB_EA": "ib_ea", "PGOOD": "pgood", "LIGHT": "light"}, "xldo"),
+      "IB_EA": "ib_ea", "EN": "en", "LIGHT": "light", "PGOOD": "pgood"}, "xldo"),
 )
 
 HEAD = """\
@@ -34,7 +34,7 @@ vdd src 0 pwl(0 0 1u 0 1.01u 3.0 45u 3.0 45.01u 1.4 55u 1.4 55.01u 3.0)
 rsrc src vrect 50
 xstore vrect 0 cap_cmim w=816u l=816u
 xbias vrect 0 ib_ea ib_pg bok ibias
-xgood vrect 0 vref ib_pg bok pgood pgood
+xgood vrect 0 vref ib_pg bok en pgood
 vref vrefsrc 0 0.4
 rref vrefsrc vref 10k
 
@@ -43,7 +43,7 @@ vsel selsrc 0 pwl(0 0 25u 0 25.01u {vlogic} 35u {vlogic} 35.01u 0)
 rsel selsrc sel 10k
 xdrive sel light vout 0 lightdrv
 
-xldo vrect 0 vout fb fb vref ib_ea pgood light ldo
+xldo vrect 0 vout fb fb vref ib_ea en light pgood ldo
 xload vout 0 cap_cmim w=258u l=258u
 iload vout 0 pwl(0 0 15u 0 15.001u 20u 20u 20u 20.001u 0)
 

@@ -16,19 +16,33 @@ XR6 r5 r6 VSS rppd w=0.5u l=64u
 XR7 r6 r7 VSS rppd w=0.5u l=64u
 XR8 r7 VSS VSS rppd w=0.5u l=64u
 
-* start-up
-* st is pulled up through a diode and a long pmos gated by ng. The leg carries about 10 nA
-* while the core is off and well under 1 nA once ng has risen.
-XMS1 pg st VSS VSS sg13_hv_nmos w=0.5u l=40u $ weak kick, the overshoot on ib_ea drove the thin-oxide sink gates to 1.8 V
-XMS2 lk lk VRECT VRECT sg13_hv_pmos w=1u l=1u $ drops one vsg so the leak stays in nA
-XMS3 st ng lk VRECT sg13_hv_pmos w=0.5u l=100u $ weak leak
-XMS4 st ng VSS VSS sg13_hv_nmos w=2u l=4u $ half a branch, far above the leak
-* the cap holds st at the rail on a fast step, which the leak alone cannot follow
-XCS st VRECT cap_cmim w=10u l=10u $ 150 fF, well above the gates on st
+* gate lines held to their own rails. on a fast rail fall the pmos gates must follow the rail and
+* the nmos gates must stay put, or the branch currents stop and the multiplier falls into its
+* zero-current state
+XCP pg VRECT cap_cmim w=18u l=18u $ 0.5 pF, far above pg's capacitance to ground
+XCN ng VSS cap_cmim w=18u l=18u $ 0.5 pF
+
+* current sense, a quarter-branch copy into 20 mohm, about 1 v while the reference runs and 0 without it
+XMC sn pg VRECT VRECT sg13_hv_pmos w=0.5u l=4u $ 50 nA
+XRS1 sn s1 VSS rhigh w=0.5u l=920u $ eight segments, rhigh's fall with temperature offsets the ptat copy
+XRS2 s1 s2 VSS rhigh w=0.5u l=920u
+XRS3 s2 s3 VSS rhigh w=0.5u l=920u
+XRS4 s3 s4 VSS rhigh w=0.5u l=920u
+XRS5 s4 s5 VSS rhigh w=0.5u l=920u
+XRS6 s5 s6 VSS rhigh w=0.5u l=920u
+XRS7 s6 s7 VSS rhigh w=0.5u l=920u
+XRS8 s7 VSS VSS rhigh w=0.5u l=920u
+
+* decision and start-up kick. dead is high while the copy carries less than about half its current
+XMDN dead sn VSS VSS sg13_hv_nmos w=2u l=0.5u $ strong, also holds dead at ground when the rail falls
+XMDP dead sn VRECT VRECT sg13_hv_pmos w=0.5u l=20u $ weak, a few na at 1.8 v while the reference runs
+* dead must rise with a fast rail edge, before bok can
+XCD dead VRECT cap_cmim w=8u l=8u $ 100 fF, above the gates on dead
+XMS1 pg dead VSS VSS sg13_hv_nmos w=0.5u l=10u $ long, the kick's overshoot on ib_ea stresses the thin-oxide sinks
 
 * bias-ready flag
-XMB1 BOK st VRECT VRECT sg13_hv_pmos w=0.5u l=1u $ drives gates only
-XMB2 BOK st VSS VSS sg13_hv_nmos w=0.5u l=1u
+XMB1 BOK dead VRECT VRECT sg13_hv_pmos w=0.5u l=1u $ drives gates only
+XMB2 BOK dead VSS VSS sg13_hv_nmos w=0.5u l=1u
 * a fast rail edge couples BOK up through the pmos gates that it drives, before any device conducts
 XCB BOK VSS cap_cmim w=4.5u l=4.5u $ 30 fF
 

@@ -1,6 +1,6 @@
-.subckt ldo VRECT VSS VOUT FB FBIN VREF IB_EA PGOOD LIGHT
+.subckt ldo VRECT VSS VOUT FB FBIN VREF IB_EA EN LIGHT PGOOD
 
-XCORE VRECT VSS VOUT FBIN VREF IB_EA PGOOD LIGHT_H ldo_core
+XCORE VRECT VSS VOUT FBIN VREF IB_EA EN LIGHT_H ldo_core
 
 * feedback divider, five equal units
 XRD1 VOUT D1 VSS rhigh w=2u l=352u $ 250 kohm, 2 um wide for matching
@@ -13,16 +13,23 @@ XCFF VOUT FB cap_cmim w=14u l=14u $ 0.3 pF, phase lead near the heavy crossover 
 
 * output-good detector, trips near 0.9 V
 XPCT CT IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=2u ng=1 $ 50 nA
-XPCA CA FB CT CT sg13_lv_pmos w=1u l=2u ng=1 $ weak inversion
-XPCB CB VREF CT CT sg13_lv_pmos w=3u l=2u ng=1 $ three times wider, about 35 mV offset
+XPCA CA FB CT CT sg13_lv_pmos w=2u l=2u ng=1 $ weak inversion
+XPCB CB VREF CT CT sg13_lv_pmos w=4u l=2u ng=1 $ twice as wide, about 24 mV offset, so the output is good above 0.94 V
 XNCA CA CA VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ long, low gain error
 XNCB CB CA VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XNOK OKC CB VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ far stronger than the 50 nA load
 XNOKC OKB VOUT OKC VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ gate on vout keeps the detector low until the output is up
 XPOK OKB IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=2u ng=1 $ 50 nA
-XPOKE OKB PGOOD VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ switch
+XPOKE OKB EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ switch
+* okb must follow a fast rail edge up, or the power-good pin pulses high before the output exists
+XCOK OKB VRECT cap_cmim w=3.6u l=3.6u $ 20 fF
 XPOKI OK OKB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
 XNOKI OK OKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+
+* power-good pin, enable and output good
+XPPG PGOOD OKB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XNPG PGOOD OKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XCPG PGOOD VSS cap_cmim w=5u l=5u $ 38 fF, holds the pin low on a fast rail edge
 
 * light level shifter, vout domain to vrect domain
 XPLI LIGHTB LIGHT VOUT VOUT sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum
@@ -36,20 +43,20 @@ XPXB XB XA VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1
 
 * start-up override, light only after enable and output good
 XPL1 NL XB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
-XPL2 NL PGOOD VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XPL2 NL EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
 XPL3 NL OK VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
 XNL1 NL XB NL1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ doubled for the series stack
-XNL2 NL1 PGOOD NL2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XNL2 NL1 EN NL2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XNL3 NL2 OK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPLH LIGHT_H NL VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
 XNLH LIGHT_H NL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * bleeder, heavy only and after the same release
 XPH1 NH XA VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
-XPH2 NH PGOOD VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XPH2 NH EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
 XPH3 NH OK VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
 XNH1 NH XA NH1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ doubled for the series stack
-XNH2 NH1 PGOOD NH2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XNH2 NH1 EN NH2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XNH3 NH2 OK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPHB BLEED NH VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
 XNHB BLEED NH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1

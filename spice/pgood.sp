@@ -1,9 +1,9 @@
-.subckt pgood VRECT VSS VREF IB_PG BOK PGOOD
+.subckt pgood VRECT VSS VREF IB_PG BOK EN
 
 * rail divider
 * the top pair is a quarter unit short to take up the lag of the divider's own
 * capacitance and the comparator delay, so a 10 mv/us ramp trips at 1.30 v.
-XRX1 VRECT x1 VSS rhigh w=2u l=534u $ shorted while PGOOD is high
+XRX1 VRECT x1 VSS rhigh w=2u l=534u $ shorted while EN is high
 XRX2 x1 top VSS rhigh w=2u l=534u
 XRT1 top t1 VSS rhigh w=2u l=610u $ 2 um wide for matching, 420 kohm a unit
 XRT2 t1 t2 VSS rhigh w=2u l=610u
@@ -41,7 +41,10 @@ XG1P pgb cmp VRECT VRECT sg13_hv_pmos w=0.5u l=0.5u
 XG2P pgb BOK VRECT VRECT sg13_hv_pmos w=0.5u l=0.5u
 XG1N pgb cmp g1 VSS sg13_hv_nmos w=0.5u l=0.5u
 XG2N g1 BOK VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-XI2P PGOOD pgb VRECT VRECT sg13_hv_pmos w=0.5u l=0.5u
-XI2N PGOOD pgb VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+* pgb must follow a fast rail edge up, or the enable pulses high before the comparator is biased
+XCPB pgb VRECT cap_cmim w=3.6u l=3.6u $ 20 fF
+XI2P EN pgb VRECT VRECT sg13_hv_pmos w=0.5u l=0.5u
+XI2N EN pgb VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XCEN EN VSS cap_cmim w=5u l=5u $ 38 fF, holds the enable low on a fast rail edge
 
 .ends

@@ -1,0 +1,136 @@
+railfall: output and power-good while the harvested rail moves
+.include ../spice/ldo.sp
+.include lib/lightdrv.sp
+
+.option trtol=1 chgtol=1e-15
+.param lightrange=0 rload=50k trise=10n vhigh=3.0 tfall=10n vlow=1.4 tdown=30u topen=1
+
+* rail: a rise at 1 us to vhigh, a fall at tdown to vlow, through 50 ohm onto the storage
+vdd src 0 pwl(0 0 1u 0 {1u + trise} {vhigh} {tdown} {vhigh} {tdown + tfall} {vlow})
+.model source sw vt=0.5 vh=0.1 ron=50 roff=1e12
+vopen ctl 0 pwl(0 1 {topen} 1 {topen + 10n} 0)
+ssource src vrect ctl 0 source
+xstore vrect 0 cap_cmim w=816u l=816u
+
+xbias vrect 0 ib_ea ib_pg bok ibias
+xgood vrect 0 vref ib_pg bok en pgood
+vref vrefsrc 0 0.4
+rref vrefsrc vref 10k
+
+vsel selsrc 0 {lightrange ? 0 : vlogic}
+rsel selsrc sel 10k
+xdrive sel light vout 0 lightdrv
+
+xldo vrect 0 vout fb fb vref ib_ea en light pgood ldo
+xload vout 0 cap_cmim w=258u l=258u
+rload vout 0 {rload}
+xwire pgood 0 cap_cmim w=3.6u l=3.6u
+
+.control
+set num_threads=1
+
+* case: range, load, rise time, high rail, fall start, fall time, source open, end
+compose c_light  values 1 0 1 0 1 1 1 0 0 0
+compose c_rload  values 1meg 1meg 1meg 50k 50k 50k 5k 50k 50k 1meg
+compose c_trise  values 10n 10n 10n 10n 10n 10n 10n 1.8u 1.8m 10n
+compose c_vhigh  values 3.0 3.0 3.0 3.0 3.0 3.0 1.8 1.8 1.8 3.0
+compose c_vlow   values 1.4 1.4 1.4 1.4 1.4 1.4 1.8 1.8 1.8 1.4
+compose c_tfall  values 10n 1u 4u 10n 1u 4u 10n 10n 10n 10n
+compose c_tdown  values 30u 30u 30u 30u 30u 30u 1 1 1 30u
+compose c_topen  values 1 1 1 1 1 1 25u 1 1 1
+compose c_tstop  values 60u 60u 60u 60u 60u 60u 40u 30u 1.83m 60u
+let index = 0
+let low_all = 1e30
+let high_all = -1e30
+let recover_all = -1e30
+foreach case fall10n_light fall1u_light fall4u_light fall10n_heavy fall1u_heavy fall4u_heavy rundown_heavy rise1vus_heavy rise1vms_heavy
+  let lightrange = c_light[index]
+  let rload = c_rload[index]
+  let trise = c_trise[index]
+  let vhigh = c_vhigh[index]
+  let vlow = c_vlow[index]
+  let tfall = c_tfall[index]
+  let tdown = c_tdown[index]
+  let topen = c_topen[index]
+  let tstop = c_tstop[index]
+  alterparam lightrange = $&lightrange
+  alterparam rload = $&rload
+  alterparam trise = $&trise
+  alterparam vhigh = $&vhigh
+  alterparam vlow = $&vlow
+  alterparam tfall = $&tfall
+  alterparam tdown = $&tdown
+  alterparam topen = $&topen
+  reset
+  save vrect vout pgood
+  tran 5n $&tstop
+
+  let tend = time[length(time) - 1]
+  if tend < tstop - 1n
+    echo "error: transient stopped at $&tend s in case $case"
+    quit 1
+  end
+
+  * power-good counts as high above half the rail
+  let high = (v(pgood) gt (0.5 * v(vrect))) * (v(vrect) gt 0.1)
+  if vecmax(high) < 0.5
+    echo "error: PGOOD never rose in case $case"
+    quit 1
+  end
+  let low = vecmin(v(vout) + 10 * (1 - high))
+  let top = vecmax(v(vout) - 10 * (1 - high))
+  echo "vout_min_pg_{$case}_v = $&low"
+  echo "vout_max_pg_{$case}_v = $&top"
+  if low < low_all
+    let low_all = low
+  end
+  if top > high_all
+    let high_all = top
+  end
+
+  * falls: power-good up before the fall, the rail down to vlow, the output back in its band
+  if tdown < tstop
+    let before = -1e30
+    meas tran before find v(pgood) at=$&tdown
+    if before < 0.5 * vhigh
+      echo "error: PGOOD not high when the rail fell in case $case"
+      quit 1
+    end
+    let settle = -1e30
+    let target = vlow + 0.01
+    meas tran settle when v(vrect)=$&target fall=1 from=$&tdown
+    if settle < -1e29
+      echo "error: the rail never fell to $&vlow V in case $case"
+      quit 1
+    end
+    let outside = ((v(vout) lt 0.96) + (v(vout) gt 1.04)) * (time gt settle)
+    let last = vecmax(outside * time)
+    let recover = 0
+    if last > settle
+      let recover = (last - settle) * 1e6
+    end
+    echo "recover_{$case}_us = $&recover"
+    if recover > recover_all
+      let recover_all = recover
+    end
+  end
+
+  * run-down: the storage must have run below the output
+  if topen < tstop
+    let floor = vecmin(v(vrect))
+    if floor > 0.8
+      echo "error: the rail never ran down in case $case, lowest $&floor V"
+      quit 1
+    end
+  end
+
+  destroy all
+  let index = index + 1
+end
+
+echo "vout_min_pg_v = $&low_all"
+echo "vout_max_pg_v = $&high_all"
+echo "recover_us = $&recover_all"
+quit 0
+.endc
+.end
