@@ -29,21 +29,23 @@ xwire pgood 0 cap_cmim w=3.6u l=3.6u
 .control
 set num_threads=1
 
-* case: range, load, rise time, high rail, fall start, fall time, source open, end
-compose c_light  values 1 0 1 0 1 1 1 0 0 0
-compose c_rload  values 1meg 1meg 1meg 50k 50k 50k 5k 50k 50k 1meg
-compose c_trise  values 10n 10n 10n 10n 10n 10n 10n 1.8u 1.8m 10n
-compose c_vhigh  values 3.0 3.0 3.0 3.0 3.0 3.0 1.8 1.8 1.8 3.0
-compose c_vlow   values 1.4 1.4 1.4 1.4 1.4 1.4 1.8 1.8 1.8 1.4
-compose c_tfall  values 10n 1u 4u 10n 1u 4u 10n 10n 10n 10n
-compose c_tdown  values 30u 30u 30u 30u 30u 30u 1 1 1 30u
-compose c_topen  values 1 1 1 1 1 1 25u 1 1 1
-compose c_tstop  values 60u 60u 60u 60u 60u 60u 40u 30u 1.83m 60u
+* case: range, load, rise time, high rail, low rail, fall time, fall start, source open, end
+compose c_light values 1 1 1 0 0 0 0 1 1 0 0
+compose c_rload values 1meg 1meg 1meg 50k 50k 50k 5k 1meg 1meg 50k 50k
+compose c_trise values 10n 10n 10n 10n 10n 10n 10n 1.8u 1.8m 1.8u 1.8m
+compose c_vhigh values 3.0 3.0 3.0 3.0 3.0 3.0 1.8 1.8 1.8 1.8 1.8
+compose c_vlow values 1.4 1.4 1.4 1.4 1.4 1.4 1.8 1.8 1.8 1.8 1.8
+compose c_tfall values 10n 1u 4u 10n 1u 4u 10n 10n 10n 10n 10n
+compose c_tdown values 25u 25u 25u 25u 25u 25u 1 1 1 1 1
+compose c_topen values 1 1 1 1 1 1 25u 1 1 1 1
+compose c_tstop values 50u 50u 55u 50u 50u 55u 40u 30u 1.83m 30u 1.83m
+compose c_edges values 1 1 1 1 1 1 2 1 1 1 1
 let index = 0
 let low_all = 1e30
 let high_all = -1e30
 let recover_all = -1e30
-foreach case fall10n_light fall1u_light fall4u_light fall10n_heavy fall1u_heavy fall4u_heavy rundown_heavy rise1vus_heavy rise1vms_heavy
+let extra_all = 0
+foreach case fall10n_light fall1u_light fall4u_light fall10n_heavy fall1u_heavy fall4u_heavy rundown_heavy rise1vus_light rise1vms_light rise1vus_heavy rise1vms_heavy
   let lightrange = c_light[index]
   let rload = c_rload[index]
   let trise = c_trise[index]
@@ -53,6 +55,7 @@ foreach case fall10n_light fall1u_light fall4u_light fall10n_heavy fall1u_heavy 
   let tdown = c_tdown[index]
   let topen = c_topen[index]
   let tstop = c_tstop[index]
+  let expected = c_edges[index]
   alterparam lightrange = $&lightrange
   alterparam rload = $&rload
   alterparam trise = $&trise
@@ -76,6 +79,14 @@ foreach case fall10n_light fall1u_light fall4u_light fall10n_heavy fall1u_heavy 
   if vecmax(high) < 0.5
     echo "error: PGOOD never rose in case $case"
     quit 1
+  end
+  let points = length(high)
+  let steps = high[1,points-1] - high[0,points-2]
+  let edges = mean(abs(steps)) * (points - 1)
+  let extra = edges - expected
+  echo "pg_edges_{$case} = $&edges"
+  if extra > extra_all
+    let extra_all = extra
   end
   let low = vecmin(v(vout) + 10 * (1 - high))
   let top = vecmax(v(vout) - 10 * (1 - high))
@@ -131,6 +142,7 @@ end
 echo "vout_min_pg_v = $&low_all"
 echo "vout_max_pg_v = $&high_all"
 echo "recover_us = $&recover_all"
+echo "pg_extra_edges = $&extra_all"
 quit 0
 .endc
 .end

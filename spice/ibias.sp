@@ -24,6 +24,9 @@ XCN ng VSS cap_cmim w=18u l=18u $ 0.5 pF
 
 * current sense, a quarter-branch copy into 20 mohm, about 1 v while the reference runs and 0 without it
 XMC sn pg VRECT VRECT sg13_hv_pmos w=0.5u l=4u $ 50 nA
+* a fast rail edge couples sn up through xmc's drain and xmdp's gate before any current flows, which
+* would read as ready for a few hundred ns
+XCSN sn VSS cap_cmim w=8u l=8u $ 100 fF
 XRS1 sn s1 VSS rhigh w=0.5u l=920u $ eight segments, rhigh's fall with temperature offsets the ptat copy
 XRS2 s1 s2 VSS rhigh w=0.5u l=920u
 XRS3 s2 s3 VSS rhigh w=0.5u l=920u

@@ -15,6 +15,10 @@ XCFF VOUT FB cap_cmim w=14u l=14u $ 0.3 pF, phase lead near the heavy crossover 
 XPCT CT IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=2u ng=1 $ 50 nA
 XPCA CA FB CT CT sg13_lv_pmos w=2u l=2u ng=1 $ weak inversion
 XPCB CB VREF CT CT sg13_lv_pmos w=4u l=2u ng=1 $ twice as wide, about 24 mV offset, so the output is good above 0.94 V
+* hysteresis, so the output is held good down to about 0.925 V. without it the dip at the hand-over to
+* the light range, just after the output turns good, drops power-good again
+XPCH CH VREF CT CT sg13_lv_pmos w=0.5u l=2u ng=1 $ an eighth more width on the reference side
+XPCS CB OKB CH CH sg13_hv_pmos w=1u l=0.4u ng=1 $ switch in a well on its source, on while the output is good
 XNCA CA CA VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ long, low gain error
 XNCB CB CA VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XNOK OKC CB VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ far stronger than the 50 nA load
@@ -26,9 +30,14 @@ XCOK OKB VRECT cap_cmim w=3.6u l=3.6u $ 20 fF
 XPOKI OK OKB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
 XNOKI OK OKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
 
-* power-good pin, enable and output good
-XPPG PGOOD OKB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
-XNPG PGOOD OKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* power-good pin, enable and output good. the enable also acts on the pin directly, since a
+* disabled regulator drops a loaded output by 2 mV/ns and okb takes tens of ns to follow
+XPENL ENL EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
+XNENL ENL EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+XPPG1 PGA OKB VRECT VRECT sg13_hv_pmos w=1u l=0.4u ng=1 $ doubled for the series stack
+XPPG2 PGOOD ENL PGA VRECT sg13_hv_pmos w=1u l=0.4u ng=1
+XNPG1 PGOOD OKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+XNPG2 PGOOD ENL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
 XCPG PGOOD VSS cap_cmim w=5u l=5u $ 38 fF, holds the pin low on a fast rail edge
 
 * light level shifter, vout domain to vrect domain

@@ -1,21 +1,38 @@
 .subckt pgood VRECT VSS VREF IB_PG BOK EN
 
-* rail divider
-* the top pair is a quarter unit short to take up the lag of the divider's own
-* capacitance and the comparator delay, so a 10 mv/us ramp trips at 1.30 v.
-XRX1 VRECT x1 VSS rhigh w=2u l=534u $ shorted while EN is high
-XRX2 x1 top VSS rhigh w=2u l=534u
-XRT1 top t1 VSS rhigh w=2u l=610u $ 2 um wide for matching, 420 kohm a unit
-XRT2 t1 t2 VSS rhigh w=2u l=610u
-XRT3 t2 t3 VSS rhigh w=2u l=610u
-XRT4 t3 t4 VSS rhigh w=2u l=610u
-XRT5 t4 t5 VSS rhigh w=2u l=610u
-XRT6 t5 t6 VSS rhigh w=2u l=610u
-XRT7 t6 sense VSS rhigh w=2u l=610u
-XRB1 sense b1 VSS rhigh w=2u l=610u
-XRB2 b1 b2 VSS rhigh w=2u l=610u
-XRB3 b2 b3 VSS rhigh w=2u l=610u
-XRB4 b3 VSS VSS rhigh w=2u l=610u
+* rail divider in 210 kohm units, rising at 26/8 and falling at 23/8 of the reference. the units are
+* 1 um wide because the tap lags a falling rail by the divider's own capacitance, and 2 um units
+* made power-good fall 0.2 V late on a 0.2 V/us run-down
+XRX1 VRECT h1 VSS rhigh w=1u l=152.5u $ shorted while EN is high
+XRX2 h1 h2 VSS rhigh w=1u l=152.5u
+XRX3 h2 top VSS rhigh w=1u l=152.5u
+XRT1 top t1 VSS rhigh w=1u l=152.5u $ 210 kohm
+XRT2 t1 t2 VSS rhigh w=1u l=152.5u
+XRT3 t2 t3 VSS rhigh w=1u l=152.5u
+XRT4 t3 t4 VSS rhigh w=1u l=152.5u
+XRT5 t4 t5 VSS rhigh w=1u l=152.5u
+XRT6 t5 t6 VSS rhigh w=1u l=152.5u
+XRT7 t6 t7 VSS rhigh w=1u l=152.5u
+XRT8 t7 t8 VSS rhigh w=1u l=152.5u
+XRT9 t8 t9 VSS rhigh w=1u l=152.5u
+XRT10 t9 t10 VSS rhigh w=1u l=152.5u
+XRT11 t10 t11 VSS rhigh w=1u l=152.5u
+XRT12 t11 t12 VSS rhigh w=1u l=152.5u
+XRT13 t12 t13 VSS rhigh w=1u l=152.5u
+XRT14 t13 t14 VSS rhigh w=1u l=152.5u
+XRT15 t14 sense VSS rhigh w=1u l=152.5u
+XRB1 sense b1 VSS rhigh w=1u l=152.5u
+XRB2 b1 b2 VSS rhigh w=1u l=152.5u
+XRB3 b2 b3 VSS rhigh w=1u l=152.5u
+XRB4 b3 b4 VSS rhigh w=1u l=152.5u
+XRB5 b4 b5 VSS rhigh w=1u l=152.5u
+XRB6 b5 b6 VSS rhigh w=1u l=152.5u
+XRB7 b6 b7 VSS rhigh w=1u l=152.5u
+XRB8 b7 VSS VSS rhigh w=1u l=152.5u
+
+* cancels part of the remaining lag. about 0.1 pF is the most that a 10 ns fall from 3.0 to 1.4 V
+* tolerates at slow before the tap dips below the reference
+XCFF VRECT sense cap_cmim w=7u l=7u $ 73 fF
 
 * hysteresis
 XSH top pgb VRECT VRECT sg13_hv_pmos w=0.5u l=0.5u $ on-resistance well below one unit
