@@ -33,15 +33,17 @@ rload vout 0 100k
 
 .control
 set num_threads=1
-save v(vrect) v(vout) v(pgood)
+save v(vrect) v(vout) v(pgood) v(xtop.en)
 tran 50p 40u 0 50p uic
 
 let t_pg = -1e30
+let t_en = -1e30
 let vout_end = -1e30
 let vrect_low = -1e30
 let pg_start = -1e30
 let t_out = -1e30
 meas tran pg_start find v(pgood) at=10n
+meas tran t_en when v(xtop.en)=0.65 rise=1
 meas tran t_pg when v(pgood)=0.65 rise=1
 meas tran vout_end avg v(vout) from=39u to=40u
 meas tran t_out when v(vout)=0.95 rise=1
@@ -53,11 +55,15 @@ if pg_start > 0.3
   echo "error: power-good was already high at the start, pg_start = $&pg_start"
   quit 1
 end
+if t_en < -1e29
+  echo "error: measure t_en failed, the enable never rose"
+  quit 1
+end
 if t_pg < -1e29
   echo "error: measure t_pg failed, power-good never rose"
   quit 1
 end
-meas tran vrect_low min v(vrect) from=$&t_pg to=40u
+meas tran vrect_low min v(vrect) from=$&t_en to=40u
 if vrect_low < -1e29
   echo "error: measure vrect_low failed"
   quit 1
@@ -72,10 +78,12 @@ if t_out < -1e29
   quit 1
 end
 
+let t_en_us = t_en * 1e6
 let t_pg_us = t_pg * 1e6
 let t_out_us = t_out * 1e6
+echo "t_enable_us = $&t_en_us"
 echo "t_pgood_us = $&t_pg_us"
-echo "vrect_min_after_pg_v = $&vrect_low"
+echo "vrect_min_after_enable_v = $&vrect_low"
 echo "t_vout95_us = $&t_out_us"
 echo "vout_final_v = $&vout_end"
 quit 0

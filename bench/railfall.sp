@@ -5,6 +5,10 @@ railfall: output and power-good while the harvested rail moves
 .option trtol=1 chgtol=1e-15
 .param lightrange=0 rload=50k trise=10n vhigh=3.0 tfall=10n vlow=1.4 tdown=30u topen=1
 
+* 0 runs the rows' cases, 1 the stress record's
+.param cases=0
+.csparam cases={cases}
+
 * rail: a rise at 1 us to vhigh, a fall at tdown to vlow, through 50 ohm onto the storage
 vdd src 0 pwl(0 0 1u 0 {1u + trise} {vhigh} {tdown} {vhigh} {tdown + tfall} {vlow})
 .model source sw vt=0.5 vh=0.1 ron=50 roff=1e12
@@ -29,23 +33,43 @@ xwire pgood 0 cap_cmim w=3.6u l=3.6u
 .control
 set num_threads=1
 
-* case: range, load, rise time, high rail, low rail, fall time, fall start, source open, end
-compose c_light values 1 1 1 0 0 0 0 1 1 0 0
-compose c_rload values 1meg 1meg 1meg 50k 50k 50k 5k 1meg 1meg 50k 50k
-compose c_trise values 10n 10n 10n 10n 10n 10n 10n 1.8u 1.8m 1.8u 1.8m
-compose c_vhigh values 3.0 3.0 3.0 3.0 3.0 3.0 1.8 1.8 1.8 1.8 1.8
-compose c_vlow values 1.4 1.4 1.4 1.4 1.4 1.4 1.8 1.8 1.8 1.8 1.8
-compose c_tfall values 10n 1u 4u 10n 1u 4u 10n 10n 10n 10n 10n
-compose c_tdown values 25u 25u 25u 25u 25u 25u 1 1 1 1 1
-compose c_topen values 1 1 1 1 1 1 25u 1 1 1 1
-compose c_tstop values 50u 50u 55u 50u 50u 55u 40u 30u 1.83m 30u 1.83m
-compose c_edges values 1 1 1 1 1 1 2 1 1 1 1
+* case: range, load, rise time, high rail, low rail, fall time, fall start, source open, end, power-good
+* edges, largest step
+if cases < 0.5
+  set caselist = ( fall10n_light fall1u_light fall4u_light fall10n_heavy fall1u_heavy fall4u_heavy rundown_heavy rise1vus_light rise1vms_light rise1vus_heavy rise1vms_heavy )
+  compose c_light values 1 1 1 0 0 0 0 1 1 0 0
+  compose c_rload values 1meg 1meg 1meg 50k 50k 50k 5k 1meg 1meg 50k 50k
+  compose c_trise values 10n 10n 10n 10n 10n 10n 10n 1.8u 1.8m 1.8u 1.8m
+  compose c_vhigh values 3.0 3.0 3.0 3.0 3.0 3.0 1.8 1.8 1.8 1.8 1.8
+  compose c_vlow values 1.4 1.4 1.4 1.4 1.4 1.4 1.8 1.8 1.8 1.8 1.8
+  compose c_tfall values 10n 1u 4u 10n 1u 4u 10n 10n 10n 10n 10n
+  compose c_tdown values 40u 40u 40u 40u 40u 40u 1 1 1 1 1
+  compose c_topen values 1 1 1 1 1 1 40u 1 1 1 1
+  compose c_tstop values 65u 65u 70u 65u 65u 70u 55u 45u 1.83m 45u 1.83m
+  compose c_edges values 1 1 1 1 1 1 2 1 1 1 1
+  compose c_step values 5n 5n 5n 5n 5n 5n 5n 5n 100n 5n 100n
+else
+  * stress record: falls of 100 ns and 1 ms, a run-down at three times the heavy range and one in the
+  * light range, and falls below the operating range, where power-good must fall
+  set caselist = ( fall100n_light fall100n_heavy fall1ms_light fall1ms_heavy rundown600u_heavy rundown20u_light below1u_light below1u_heavy below1ms_heavy )
+  compose c_light values 1 0 1 0 0 1 1 0 0
+  compose c_rload values 1meg 50k 1meg 50k 1.67k 50k 1meg 50k 50k
+  compose c_trise values 10n 10n 10n 10n 10n 10n 10n 10n 10n
+  compose c_vhigh values 3.0 3.0 3.0 3.0 1.8 1.8 3.0 3.0 3.0
+  compose c_vlow values 1.4 1.4 1.4 1.4 1.8 1.8 0.9 0.9 0.9
+  compose c_tfall values 100n 100n 1m 1m 10n 10n 1u 1u 1m
+  compose c_tdown values 40u 40u 40u 40u 1 1 40u 40u 40u
+  compose c_topen values 1 1 1 1 40u 40u 1 1 1
+  compose c_tstop values 65u 65u 1.07m 1.07m 48u 120u 65u 65u 1.065m
+  compose c_edges values 1 1 1 1 2 2 2 2 2
+  compose c_step values 5n 5n 100n 100n 5n 20n 5n 5n 100n
+end
 let index = 0
 let low_all = 1e30
 let high_all = -1e30
 let recover_all = -1e30
 let extra_all = 0
-foreach case fall10n_light fall1u_light fall4u_light fall10n_heavy fall1u_heavy fall4u_heavy rundown_heavy rise1vus_light rise1vms_light rise1vus_heavy rise1vms_heavy
+foreach case $caselist
   let lightrange = c_light[index]
   let rload = c_rload[index]
   let trise = c_trise[index]
@@ -56,6 +80,7 @@ foreach case fall10n_light fall1u_light fall4u_light fall10n_heavy fall1u_heavy 
   let topen = c_topen[index]
   let tstop = c_tstop[index]
   let expected = c_edges[index]
+  let stride = c_step[index]
   alterparam lightrange = $&lightrange
   alterparam rload = $&rload
   alterparam trise = $&trise
@@ -66,7 +91,7 @@ foreach case fall10n_light fall1u_light fall4u_light fall10n_heavy fall1u_heavy 
   alterparam topen = $&topen
   reset
   save vrect vout pgood
-  tran 5n $&tstop
+  tran $&stride $&tstop
 
   let tend = time[length(time) - 1]
   if tend < tstop - 1n
@@ -114,21 +139,25 @@ foreach case fall10n_light fall1u_light fall4u_light fall10n_heavy fall1u_heavy 
       echo "error: the rail never fell to $&vlow V in case $case"
       quit 1
     end
-    let outside = ((v(vout) lt 0.96) + (v(vout) gt 1.04)) * (time gt settle)
-    let last = vecmax(outside * time)
-    let recover = 0
-    if last > settle
-      let recover = (last - settle) * 1e6
-    end
-    echo "recover_{$case}_us = $&recover"
-    if recover > recover_all
-      let recover_all = recover
+    * below the operating range the output cannot regulate, and only power-good is judged
+    if vlow > 1.39
+      let outside = ((v(vout) lt 0.96) + (v(vout) gt 1.04)) * (time gt settle)
+      let last = vecmax(outside * time)
+      let recover = 0
+      if last > settle
+        let recover = (last - settle) * 1e6
+      end
+      echo "recover_{$case}_us = $&recover"
+      if recover > recover_all
+        let recover_all = recover
+      end
     end
   end
 
   * run-down: the storage must have run below the output
   if topen < tstop
-    let floor = vecmin(v(vrect))
+    let floor = 1e30
+    meas tran floor min v(vrect) from=$&topen to=$&tstop
     if floor > 0.8
       echo "error: the rail never ran down in case $case, lowest $&floor V"
       quit 1

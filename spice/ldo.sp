@@ -11,7 +11,7 @@ XRD5 D4 VSS VSS rhigh w=2u l=352u
 XWFB FB VSS cap_cmim w=2.6u l=2.6u $ estimated wire load, 10 fF
 XCFF VOUT FB cap_cmim w=14u l=14u $ 0.3 pF, phase lead near the heavy crossover at divider-only load
 
-* output-good detector, trips near 0.9 V
+* output-good detector, trips near 0.94 V
 XPCT CT IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=2u ng=1 $ 50 nA
 XPCA CA FB CT CT sg13_lv_pmos w=2u l=2u ng=1 $ weak inversion
 XPCB CB VREF CT CT sg13_lv_pmos w=4u l=2u ng=1 $ twice as wide, about 24 mV offset, so the output is good above 0.94 V
@@ -30,13 +30,24 @@ XCOK OKB VRECT cap_cmim w=3.6u l=3.6u $ 20 fF
 XPOKI OK OKB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
 XNOKI OK OKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
 
-* power-good pin, enable and output good. the enable also acts on the pin directly, since a
-* disabled regulator drops a loaded output by 2 mV/ns and okb takes tens of ns to follow
+* power-good pin, enable and output good held for a few us. the delay outlasts the dip that the
+* hand-over to the light range can give at a 1.3 V rail, where the core's parking switch cannot
+* hold the light-range plates, so the pin does not pulse. the enable acts on the pin directly,
+* since a disabled regulator drops a loaded output by 2 mV/ns and okb takes tens of ns to follow
+XPGI GI IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ about 25 nA
+XPGS GD OKB GI VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ switch
+XNGR GD OKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast reset
+XCGD GD VSS cap_cmim w=18u l=18u $ 0.48 pF, about 6 us at fast and 12 us at tt to the inverter's threshold
+XPGB GDB GD VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ weak, a low threshold at any rail
+XNGB GDB GD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* gdb and enl must follow a fast rail edge up, or the pin's pull-up stack conducts
+XCGB GDB VRECT cap_cmim w=3.6u l=3.6u $ 20 fF
 XPENL ENL EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
 XNENL ENL EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
-XPPG1 PGA OKB VRECT VRECT sg13_hv_pmos w=1u l=0.4u ng=1 $ doubled for the series stack
+XCEL ENL VRECT cap_cmim w=3.6u l=3.6u $ 20 fF
+XPPG1 PGA GDB VRECT VRECT sg13_hv_pmos w=1u l=0.4u ng=1 $ doubled for the series stack
 XPPG2 PGOOD ENL PGA VRECT sg13_hv_pmos w=1u l=0.4u ng=1
-XNPG1 PGOOD OKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+XNPG1 PGOOD GDB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
 XNPG2 PGOOD ENL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
 XCPG PGOOD VSS cap_cmim w=5u l=5u $ 38 fF, holds the pin low on a fast rail edge
 

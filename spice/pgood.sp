@@ -1,11 +1,11 @@
 .subckt pgood VRECT VSS VREF IB_PG BOK EN
 
-* rail divider in 210 kohm units, rising at 26/8 and falling at 23/8 of the reference. the units are
+* rail divider in 210 kohm units, rising at 26/8 and falling at 23.5/8 of the reference. the units are
 * 1 um wide because the tap lags a falling rail by the divider's own capacitance, and 2 um units
 * made power-good fall 0.2 V late on a 0.2 V/us run-down
 XRX1 VRECT h1 VSS rhigh w=1u l=152.5u $ shorted while EN is high
 XRX2 h1 h2 VSS rhigh w=1u l=152.5u
-XRX3 h2 top VSS rhigh w=1u l=152.5u
+XRX3 h2 top VSS rhigh w=1u l=76.25u $ half unit, so the fall stays ahead of the output's on a run-down at slow
 XRT1 top t1 VSS rhigh w=1u l=152.5u $ 210 kohm
 XRT2 t1 t2 VSS rhigh w=1u l=152.5u
 XRT3 t2 t3 VSS rhigh w=1u l=152.5u
@@ -20,7 +20,8 @@ XRT11 t10 t11 VSS rhigh w=1u l=152.5u
 XRT12 t11 t12 VSS rhigh w=1u l=152.5u
 XRT13 t12 t13 VSS rhigh w=1u l=152.5u
 XRT14 t13 t14 VSS rhigh w=1u l=152.5u
-XRT15 t14 sense VSS rhigh w=1u l=152.5u
+XRT15 t14 t15 VSS rhigh w=1u l=152.5u
+XRT16 t15 sense VSS rhigh w=1u l=76.25u $ half unit
 XRB1 sense b1 VSS rhigh w=1u l=152.5u
 XRB2 b1 b2 VSS rhigh w=1u l=152.5u
 XRB3 b2 b3 VSS rhigh w=1u l=152.5u
