@@ -19,6 +19,8 @@ veastep eastept eastep 0
 xpeastep eastept eastept vstep vstep sg13_hv_pmos w=1u l=2u
 xpgstep pgstep pgstep vstep vstep sg13_hv_pmos w=1u l=2u
 
+.csparam rail={vdd}
+
 .control
 set num_threads=1
 save vearamp#branch veastep#branch vddstep#branch bokramp bokstep
@@ -55,6 +57,23 @@ if boks < -1e29
   quit 1
 end
 
+* ready flag against the step's output current, which must be past half when the flag rises
+let t_ready = -1e30
+let t_half = -1e30
+let ready_level = 0.5 * rail
+let half_current = 0.5 * istep
+meas tran t_ready when v(bokstep)=$&ready_level rise=1 from=100u
+meas tran t_half when i(veastep)=$&half_current rise=1 from=100u
+if t_ready < -1e29
+  echo "error: bok never rose after the step"
+  quit 1
+end
+if t_half < -1e29
+  echo "error: the step's output current never reached half its final value"
+  quit 1
+end
+let bok_early_ns = max(0, (t_half - t_ready) * 1e9)
+
 let iref_ramp_ua = iramp * 1e6
 let iref_step_ua = istep * 1e6
 let iref_ua = min(iref_ramp_ua, iref_step_ua)
@@ -65,6 +84,7 @@ echo "iref_step_ua = $&iref_step_ua"
 echo "iref_ua = $&iref_ua"
 echo "idd_ua = $&idd_ua"
 echo "bok_v = $&bok_v"
+echo "bok_early_ns = $&bok_early_ns"
 quit 0
 .endc
 

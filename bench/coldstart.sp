@@ -27,14 +27,63 @@ rload vout 0 100k
 * every node starts at 0: empty storage, every block unpowered
 
 * Tens of thousands of RF periods at reltol 1e-4 take close to an hour, and the figures
-* judged are a 4% window and microsecond times, so this run relaxes reltol and takes 22
-* points an RF period.
-.option reltol=1e-3
+* are microsecond times and a 4% window, so this run relaxes reltol and takes trapezoidal
+* steps of at most 100 ps (11 an RF period), as the chain bench does.
+.option reltol=1e-3 method=trap
 
 .control
 set num_threads=1
 save v(vrect) v(vout) v(pgood) v(xtop.en)
-tran 50p 40u 0 50p uic
+
+* The run stops every microsecond to print a progress line, and ends 3 us after the tick at
+* which the power-good pin is first seen high, or at 60 us.
+let tlimit = 60u
+let tick = 1
+while tick * 1u < tlimit + 0.5u
+  let mark = tick * 1u
+  stop when time = $&mark
+  let tick = tick + 1
+end
+tran 100p $&tlimit 0 100p uic
+
+let tend = tlimit
+let seen = 0
+let tick = 1
+while tick * 1u < tlimit + 0.5u
+  let last = length(time) - 1
+  let now = time[last]
+  if now < tick * 1u - 1p
+    echo "error: coldstart: the transient stopped at $&now s"
+    quit 1
+  end
+  let rail_now = v(vrect)[last]
+  let out_now = v(vout)[last]
+  let pg_now = v(pgood)[last]
+  echo "coldstart: $&tick of at most 60 us, rail $&rail_now V, output $&out_now V, power-good $&pg_now V"
+  if seen < 0.5
+    if pg_now > 0.65
+      let seen = 1
+      let tend = (tick + 3) * 1u
+      if tend > tlimit
+        let tend = tlimit
+      end
+    end
+  end
+  if now > tend - 1p
+    break
+  end
+  resume
+  let tick = tick + 1
+end
+let now = time[length(time) - 1]
+if now < tend - 1p
+  echo "error: coldstart: the transient stopped at $&now s, before $&tend s"
+  quit 1
+end
+if seen < 0.5
+  echo "error: coldstart: power-good never rose within $&tlimit s"
+  quit 1
+end
 
 let t_pg = -1e30
 let t_en = -1e30
@@ -42,39 +91,45 @@ let vout_end = -1e30
 let vrect_low = -1e30
 let pg_start = -1e30
 let t_out = -1e30
+let vout_pg_lo = -1e30
+let tavg = tend - 0.5u
 meas tran pg_start find v(pgood) at=10n
 meas tran t_en when v(xtop.en)=0.65 rise=1
 meas tran t_pg when v(pgood)=0.65 rise=1
-meas tran vout_end avg v(vout) from=39u to=40u
+meas tran vout_end avg v(vout) from=$&tavg to=$&tend
 meas tran t_out when v(vout)=0.95 rise=1
 if pg_start < -1e29
-  echo "error: measure pg_start failed"
+  echo "error: coldstart: measure pg_start failed"
   quit 1
 end
 if pg_start > 0.3
-  echo "error: power-good was already high at the start, pg_start = $&pg_start"
+  echo "error: coldstart: power-good was already high at the start, pg_start = $&pg_start"
   quit 1
 end
 if t_en < -1e29
-  echo "error: measure t_en failed, the enable never rose"
+  echo "error: coldstart: measure t_en failed, the enable never rose"
   quit 1
 end
 if t_pg < -1e29
-  echo "error: measure t_pg failed, power-good never rose"
+  echo "error: coldstart: measure t_pg failed, power-good never rose"
   quit 1
 end
-meas tran vrect_low min v(vrect) from=$&t_en to=40u
+meas tran vrect_low min v(vrect) from=$&t_en to=$&tend
+meas tran vout_pg_lo min v(vout) from=$&t_pg to=$&tend
 if vrect_low < -1e29
-  echo "error: measure vrect_low failed"
+  echo "error: coldstart: measure vrect_low failed"
+  quit 1
+end
+if vout_pg_lo < -1e29
+  echo "error: coldstart: measure vout_pg_lo failed"
   quit 1
 end
 if vout_end < -1e29
-  echo "error: measure vout_end failed"
+  echo "error: coldstart: measure vout_end failed"
   quit 1
 end
-
 if t_out < -1e29
-  echo "error: measure t_out failed, the output never reached 0.95 V"
+  echo "error: coldstart: measure t_out failed, the output never reached 0.95 V"
   quit 1
 end
 
@@ -85,6 +140,7 @@ echo "t_enable_us = $&t_en_us"
 echo "t_pgood_us = $&t_pg_us"
 echo "vrect_min_after_enable_v = $&vrect_low"
 echo "t_vout95_us = $&t_out_us"
+echo "vout_min_after_pgood_v = $&vout_pg_lo"
 echo "vout_final_v = $&vout_end"
 quit 0
 .endc

@@ -154,12 +154,12 @@ foreach case $caselist
     end
   end
 
-  * run-down: the storage must have run below the output
+  * run-down: the storage must have run below the comparator's falling threshold
   if topen < tstop
     let floor = 1e30
     meas tran floor min v(vrect) from=$&topen to=$&tstop
-    if floor > 0.8
-      echo "error: the rail never ran down in case $case, lowest $&floor V"
+    if floor > 1.1
+      echo "error: the rail never ran down below 1.1 V in case $case, lowest $&floor V"
       quit 1
     end
   end

@@ -441,3 +441,175 @@ core's topology, so it was reviewed before it was merged, on the schematic.
        fall is the likely one.
      - the review's own deck (schematic, figures above); open as
        rail_step_down in signoff/pending
+
+Review of the drawn core, the model and the stress cases
+--------------------------------------------------------
+
+The landed project was read again as netlists, benches, layout script and
+records, and run by other methods: the loop broken at the pass gate by double
+injection, load steps, rail falls, overloads and power-up ramps outside the
+rows, the extraction's couplings removed one at a time, and the model at
+operating points it was never compared at. Rows that say "open" name the work
+that takes them: the output's safety after overloads with the core's redraw,
+and the model with the drawn periphery.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR32
+     - Rail falls from 3.0 to 1.4 V through 50 ohm in 10 ns to 4 us, light
+       range, 1 uA. The rail-referenced capacitor on the reference's
+       start-up node drove it to -0.45 V and the NMOS gate line to -0.15 V,
+       every bias current stopped, the bias-ready flag (an inverter on the
+       start-up node) read ready, and the comparator without tail current
+       held its state. VOUT sagged to 0.60 V with power-good high for 45 us
+       at tt, power-good never fell at slow, and VOUT came back at 1.18 to
+       1.39 V at fast. This was the cause that DR31 left open.
+     - major, the logic rail leaves its band with power-good high
+     - The bias-ready flag senses the reference's current: a quarter-branch
+       copy (XMC, 50 nA) into about 20 Mohm reads about 1 V while the
+       reference runs and 0 V without it, and drives the start-up kick and
+       BOK. The gate lines are held to their own rails by 0.5 pF (XCP to
+       VRECT, XCN to VSS), so a rail edge drives no node below ground. The
+       comparator's enable falls when BOK does, and the PGOOD pin is the
+       enable and the output-good detector together.
+     - railfall bench, own rows railfall_vout_min, railfall_vout_max,
+       railfall_recover and railfall_pg_glitches at every corner;
+       fault_reference_cap
+   * - DR33
+     - A released 10 us short of VOUT drives VOUT to the rail (1.80 V on a
+       1.8 V rail, 3.0 V on a 3.0 V rail) for 23 to 98 us at tt with
+       power-good high. A 10 us step to three times the heavy range leaves
+       the band for 0.3 us each way.
+     - major
+     - Open, taken by the work on the output's safety after overloads.
+     - overload_release in signoff/pending
+   * - DR34
+     - Storage running down at 200 uA: power-good fell 0.6 us (tt) to
+       1.1 us (slow) after VOUT had passed 0.9 V. Every fast power-up gave a
+       50 to 180 ns power-good pulse at a 0.5 V rail with VOUT at 0.
+     - major, power-good late or false
+     - Divider units 1 um wide with a 73 fF feed-forward capacitor from the
+       rail to the tap, the falling threshold at 23.5/8 of the reference,
+       and the pin falling with the enable directly. The pin needs the
+       output above about 0.94 V for 6 to 15 us, and the enable and BOK are
+       held low on fast rail edges (XCEN, XCPB, XCB).
+     - railfall cases rundown_heavy, rise1vus and rise1vms in both ranges;
+       runs/railfall_stress.txt (600 uA run-down)
+   * - DR35
+     - Full-range unload on the extracted core overshoots 23.3% (light) and
+       22.8% (heavy) of the dip at slow.
+     - near the own bar
+     - Open, taken by the work on the output's safety after overloads.
+     - not covered yet
+   * - DR36
+     - runs/passgate.txt, runs/loop_crosscheck.txt, runs/crossings.txt and
+       runs/coldstart.txt were made on older cores. The loop bench reads 1.8
+       to 2.4 degrees above double injection in the heavy range.
+     - records do not describe the product
+     - Every record rerun on the current circuit in this landing, the cold
+       start at every corner. Bringing the loop bench within 1 degree of
+       double injection is open, taken by the work on the core's redraw.
+     - the records under runs/
+   * - DR37
+     - The model is 7.7 to 12.8 dB off at 1 MHz at every heavy-range point,
+       because the reference block enters as admittances read at 100 kHz.
+     - the model predicts one frequency
+     - Open, taken by the work on the model and the drawn periphery.
+     - model_psrr at 100 kHz only
+   * - DR38
+     - GATE beside VBNC and IB_EA beside the VOUT spine cost 1.3 dB of
+       rejection at 100 kHz.
+     - margin
+     - Open, taken by the core's redraw.
+     - psrr rows (met)
+   * - DR39
+     - No substrate ring around the pass device or the input pair.
+     - robustness
+     - Open, taken by the core's redraw.
+     - reading only
+   * - DR40
+     - 40 to 47 ohm of unextracted strap between the ports and the pass
+       device, no end dummies on the NMOS groups, FB's wire load estimated
+       at 10 fF where the core puts 71.5 fF.
+     - figure error, matching
+     - Open, taken by the core's redraw.
+     - reading only
+   * - DR41
+     - A clean clone's CI on a machine shared with other simulations failed:
+       chain gave no value within its 30 minutes. ``make chain`` took 23.4
+       minutes on one core and printed nothing until its end.
+     - CI passes only on an idle machine
+     - The chain runs trapezoidal 100 ps steps (11 an RF period) for a
+       shorter window and prints a line each simulated microsecond, and the
+       cold start uses the same settings. Each bench's wall time is given
+       with the CI run in the README.
+     - CI; ``make chain``
+
+Review of the changed supervisor
+--------------------------------
+
+The new reference sensing, comparator and power-good logic were a change of
+topology, so the changed plan was reviewed on the schematic by a reviewer who
+took no part in it, before this landing. The reviewer also ran the restart
+after a fall (the kick's overshoot on IB_EA, 0.516 uA peak at tt, within what
+DR27 allows), a stall at a 1.25 V rail and the sense's leakage (5.6 nA in
+XMDP at 2.4 V), and found no fault there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR42
+     - Run-down at 200 uA, heavy range. With 2 um divider units and no
+       feed-forward the tap lagged the rail, and power-good fell about
+       0.2 V of rail late, after VOUT had left 0.9 V.
+     - major
+     - 1 um divider units, 73 fF from the rail to the tap, the pin falling
+       with the enable directly.
+     - railfall case rundown_heavy at every corner
+   * - DR43
+     - Power-up at 1 V/ms, light range, tt: the pin gave three edges and
+       VOUT 0.921 V with power-good high. At a 1.3 V rail the core's
+       parking switch cannot hold the light range's plates, and the
+       hand-over from the start-up's heavy range dips VOUT at 18 mV/us until
+       output-good falls, 3.3 us after it first rose.
+     - major
+     - The output-good detector has about 15 mV of hysteresis, and the pin
+       waits until the output has been good for 6 us (fast) to 15 us
+       (slow), longer than the dip takes. The parking switch itself is
+       left to the core's redraw.
+     - railfall case rise1vms_light at every corner
+   * - DR44
+     - Rail step from 0 to 3.0 V in 10 ns: the fast edge coupled the
+       current-sense node up through XMC's drain and XMDP's gate, and BOK
+       read ready for 300 to 370 ns before any current flowed.
+     - major, power-good could rise on a dead reference
+     - 100 fF from the sense node to ground (XCSN).
+     - own row bok_early on the bias_start bench at every corner
+   * - DR45
+     - A fall from 3.0 to 0.9 V in 1 us, below the operating range: the
+       comparator, biased at 50 nA, falls after VOUT has left the band.
+     - minor, outside the operating conditions
+     - Not fixed. A faster comparator costs quiescent current that the
+       light range's 4 uA limit leaves no room for.
+     - runs/railfall_stress.txt; listed in signoff/pending
+   * - DR46
+     - Bench gaps: no power-up in the light range, no count of power-good
+       edges, no 100 ns fall, no 600 uA run-down, no fall below 1.1 V.
+     - cases missing
+     - The rail-fall bench has power-ups in both ranges and counts the
+       pin's edges, and ``make railfall-stress`` runs the other cases at
+       every corner.
+     - railfall_pg_glitches; runs/railfall_stress.txt

@@ -18,6 +18,18 @@ Bias-ready flag at 60% of the rail 20 ns into a fast step
    The PMOS gates that BOK drives in pgood coupled it up before any device
    conducted. A 30 fF MIM from BOK to VSS holds it low.
 
+Bias-ready flag read ready on a stopped reference
+   BOK was an inverter on the start-up node, and a fast rail fall coupled
+   that node to -0.45 V through its rail-referenced capacitor, so the flag
+   read ready while every branch current had stopped (design review DR32).
+   The flag now reads a copy of the branch current, and the gate lines are
+   held to their own rails.
+
+Bias-ready flag ready 300 ns early on a 3.0 V step
+   The rail edge coupled the current-sense node up through the copy's drain
+   and the decision inverter's PMOS gate before any current flowed (design
+   review DR44). 100 fF from the sense node to VSS holds it down.
+
 Power-good (pgood)
 ------------------
 
@@ -36,6 +48,31 @@ Rising threshold at 1.33 V
 Power-good draw 0.59 uA with PGOOD high
    Shorting two of the 13 units raises the divider current. The units were
    lengthened to 610 um.
+
+Power-good 0.2 V late on a run-down
+   With 2 um divider units the tap lagged a rail falling at 0.2 V/us by the
+   divider's own capacitance, and power-good fell after VOUT had left 0.9 V
+   (design review DR42). The units are 1 um wide and 73 fF from the rail to
+   the tap cancels part of the lag.
+
+False trip on a 10 ns fall with a larger feed-forward capacitor
+   Feed-forward capacitors of about 0.1 pF and more pulled the tap below
+   the reference on a 10 ns fall from 3.0 to 1.4 V at slow, and the
+   regulator was disabled at a rail well inside its range. It is 73 fF.
+
+Output 0.94 V with power-good high on a run-down at slow
+   The aim is to keep VOUT above 0.95 V whenever power-good is high. On a
+   200 uA run-down the comparator, with 50 nA in its tail and 25 nA in its
+   second stage, lags the rail by about 0.1 V, and at slow the regulator
+   leaves regulation first. Three attempts are recorded (railfall bench,
+   schematic, run-down case): 2 um divider units fell after VOUT had left
+   0.9 V; 1 um units with the feed-forward capacitor and the pin falling
+   with the enable gave 0.935 V at slow (0.951 V tt, 0.965 V fast); the
+   falling threshold half a divider unit higher (1.15 to 1.17 V) gave
+   0.941 V at slow (0.958 V tt, 0.972 V fast). A higher falling threshold
+   would take the hysteresis (0.135 V at fast) towards its 0.1 V limit, and
+   a faster comparator would cost quiescent current that the light range's
+   4 uA limit does not leave. The aim stays open in signoff/pending.
 
 Rectifier (rect, match915)
 --------------------------
@@ -191,6 +228,16 @@ Current limit that oscillated
    did not see because it read the output only after the release. The
    limit was not merged (DR30).
 
+Power-good pulses at the range hand-over on a slow power-up
+   On a 1 V/ms power-up in the light range the start-up's heavy range hands
+   over near a 1.3 V rail, where the core's parking switch cannot hold the
+   light range's plates. VOUT then fell at 18 mV/us to 0.921 V, and the pin
+   rose, fell and rose again (design review DR43). A 15 mV hysteresis on the
+   output-good detector did not stop it. A delay of about 5 us on the pin
+   cured tt but not fast, where it was 2.5 us against a dip that comes
+   3.3 us after output-good rises. The delay's current was halved and its
+   capacitor enlarged, for 6.7 us at fast, 10.4 us at tt and 15 us at slow.
+
 Benches
 -------
 
@@ -221,6 +268,11 @@ Chain and cold start too slow
    At reltol 1e-4 and 34 ps steps the 25 us chain needed close to an hour.
    The chain now runs 15 us (power-good trips near 4 us and the output
    settles by 9 us) at reltol 1e-3 and 50 ps steps, in about 13 minutes.
+
+Run-down check that could not fail
+   The rail-fall bench checked that the storage had run down with the
+   rail's lowest value over the whole run, which includes the 0 V before
+   the power-up. It now reads the lowest value after the source opens.
 
 Loop sweep starting too close to the inversion limit
    The light range's dominant pole near 1 Hz put the phase at -85 degrees at

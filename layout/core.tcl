@@ -58,6 +58,7 @@ set devices {
 
     XPRH  sg13_hv_pmos {VBH IB_EA VRECT VRECT}      1    2    1
     XNBM  sg13_hv_nmos {VBH VBH VSS VSS}            1    4    1
+    XCBH  cap_cmim     {VBH VSS}                    26   26   1
     XRBP  rppd         {VRECT PBR VSS}              0.5  344  6
     XPBL  sg13_lv_pmos {PBL PBL PBR PBR}            20   5    2
     XPBP  sg13_hv_pmos {VBP VBP PBL PBL}            25   0.5  2
@@ -98,7 +99,7 @@ set devices {
 # alternate between the devices named, and dummy fingers are tied to the group's bulk.
 # the damping network sits at the left ends, next to the spines, to keep its nodes short
 set rows {
-    {caps_lower {XCD1 XCH XCM1 XCC1 XCN1 XCL1}}
+    {caps_lower {XCD1 XCH XCBH XCM1 XCC1 XCN1 XCL1}}
     {caps_upper {XCD2 XCNC XCL2 XCN2 XCC2 XCM2}}
     {resistors {XRD XRH XRRC XRRS XRSL XRSR XRXS XRHL XRHR XRBP XRPL XRPR XRT}}
     {nmos {

@@ -26,7 +26,7 @@ XCN ng VSS cap_cmim w=18u l=18u $ 0.5 pF
 XMC sn pg VRECT VRECT sg13_hv_pmos w=0.5u l=4u $ 50 nA
 * a fast rail edge couples sn up through xmc's drain and xmdp's gate before any current flows, which
 * would read as ready for a few hundred ns
-XCSN sn VSS cap_cmim w=8u l=8u $ 100 fF
+XCSN sn VSS cap_cmim w=12.7u l=12.7u $ 250 fF, also holds bok until ib_ea, slowed by xce, carries half its current
 XRS1 sn s1 VSS rhigh w=0.5u l=920u $ eight segments, rhigh's fall with temperature offsets the ptat copy
 XRS2 s1 s2 VSS rhigh w=0.5u l=920u
 XRS3 s2 s3 VSS rhigh w=0.5u l=920u
@@ -50,6 +50,8 @@ XMB2 BOK dead VSS VSS sg13_hv_nmos w=0.5u l=1u
 XCB BOK VSS cap_cmim w=4.5u l=4.5u $ 30 fF
 
 * outputs
+* the pmos sources that ib_ea drives must follow a falling rail at once, not after the mirror recharges it
+XCE IB_EA VRECT cap_cmim w=18u l=18u $ 0.5 pF
 XMO1 IB_EA ng VSS VSS sg13_hv_nmos w=4u l=4u ng=2 $ 1:1 with xmn1, 200 nA
 XMO2 IB_PG ng VSS VSS sg13_hv_nmos w=2u l=4u $ 1:2, 100 nA
 

@@ -67,6 +67,9 @@ XCNC VBNC VSS cap_cmim w=26u l=26u $ 1 pF, slows the cascodes' turn-on so the fo
 * in the light range and the loads keep the rest.
 XPRH VBH IB_EA VRECT VRECT sg13_hv_pmos w=1u l=2u ng=1 $ 0.1 uA
 XNBM VBH VBH VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ grounded master for the vbp sinks
+* when the rail falls, vbp must follow it down through the sinks; drawn, vbh couples to the falling
+* lines beside it and the sinks stop, the cascodes turn off and the pass gate is pulled down
+XCBH VBH VSS cap_cmim w=26u l=26u $ 1 pF, holds the sinks' gate while the rail falls
 XRBP VRECT PBR VSS rppd w=0.5u l=344u $ eight times the load degeneration
 XPBL PBL PBL PBR PBR sg13_lv_pmos w=20u l=5u ng=2 $ copies xpll
 XPBP VBP VBP PBL PBL sg13_hv_pmos w=25u l=0.5u ng=2 $ copies xpcl, own well
