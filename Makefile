@@ -173,7 +173,7 @@ crossings: setup
 	    >> build/crossings.log 2>&1 || status=1; \
 	done; \
 	cat build/crossings.log; \
-	python3 bench/crossings.py bench/crossings.toml build/crossings.log signoff/rhorail.limits.toml > build/crossings.txt || status=1; \
+	python3 bench/crossings.py bench/crossings.toml build/crossings.log signoff/rhorail.limits.toml $(CROSSING_BENCHES) > build/crossings.txt || status=1; \
 	mkdir -p runs; \
 	cp build/crossings.txt runs/crossings.txt; \
 	cat runs/crossings.txt; \

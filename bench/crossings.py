@@ -1,6 +1,7 @@
 """Record of the crossing runs: every figure that signoff sim printed, beside the limit of each row that reads it.
 
-Usage: crossings.py CONFIG SIM_OUTPUT LIMITS. Exits 1, after printing the record, when a run gave no figures.
+Usage: crossings.py CONFIG SIM_OUTPUT LIMITS BENCH... Exits 1, after printing the record, when a named bench
+gave no figures at a corner.
 """
 
 import re
@@ -23,7 +24,7 @@ def limit(row):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) < 5:
         print(__doc__.split("\n\n")[1], file=sys.stderr)
         return 2
     with open(argv[1], "rb") as handle:
@@ -33,7 +34,11 @@ def main(argv):
     with open(argv[2]) as handle:
         output = handle.read()
 
-    benches = [bench["name"] for bench in config["bench"]]
+    benches = argv[4:]
+    unknown = sorted(set(benches) - {bench["name"] for bench in config["bench"]})
+    if unknown:
+        print(f"error: {argv[1]} has no bench {', '.join(unknown)}", file=sys.stderr)
+        return 2
     corners = config["corner"]
     runs = {}
     for bench, corner, rest in re.findall(r"(?m)^(\S+) (\S+): (.*)$", output):

@@ -498,7 +498,8 @@ and the model with the drawn periphery.
      - Divider units 1 um wide with a 73 fF feed-forward capacitor from the
        rail to the tap, the falling threshold at 23.5/8 of the reference,
        and the pin falling with the enable directly. The pin needs the
-       output above about 0.94 V for 6 to 15 us, and the enable and BOK are
+       output above about 0.94 V for 7 to 19 us (cold start, runs/coldstart.txt),
+       and the enable and BOK are
        held low on fast rail edges (XCEN, XCPB, XCB).
      - railfall cases rundown_heavy, rise1vus and rise1vms in both ranges;
        runs/railfall_stress.txt (600 uA run-down)
@@ -587,7 +588,7 @@ XMDP at 2.4 V), and found no fault there.
        output-good falls, 3.3 us after it first rose.
      - major
      - The output-good detector has about 15 mV of hysteresis, and the pin
-       waits until the output has been good for 6 us (fast) to 15 us
+       waits until the output has been good for 7 us (fast) to 19 us
        (slow), longer than the dip takes. The parking switch itself is
        left to the core's redraw.
      - railfall case rise1vms_light at every corner
@@ -596,7 +597,9 @@ XMDP at 2.4 V), and found no fault there.
        current-sense node up through XMC's drain and XMDP's gate, and BOK
        read ready for 300 to 370 ns before any current flowed.
      - major, power-good could rise on a dead reference
-     - 100 fF from the sense node to ground (XCSN).
+     - A capacitor from the sense node to ground (XCSN), 100 fF, later
+       250 fF so that BOK also waits for the amplifier's bias line, which
+       XCE slows.
      - own row bok_early on the bias_start bench at every corner
    * - DR45
      - A fall from 3.0 to 0.9 V in 1 us, below the operating range: the
@@ -613,3 +616,18 @@ XMDP at 2.4 V), and found no fault there.
        pin's edges, and ``make railfall-stress`` runs the other cases at
        every corner.
      - railfall_pg_glitches; runs/railfall_stress.txt
+
+After the review, the rail-fall rows run on the extracted core showed a
+failure that the schematic did not: in the heavy range a 10 ns or 1 us fall
+drove VOUT to 1.39 V with power-good high, because the gate of the cascode
+bias sinks and the amplifier's bias line lagged the rail in the drawn core.
+The fix adds capacitors only (1 pF from VBH to VSS in ldo_core, 0.5 pF from
+IB_EA to the rail in ibias) and no change of topology, so it was not put to
+a second review; doc/failures.rst gives the attempts and figures. The
+redraw of the core, which moves GATE away from VBNC and IB_EA beside VRECT
+(DR38), takes up the 0.95 V aim that the heavy fall still misses. The model
+record rerun on this circuit (runs/model.txt) reads the heavy range's
+rejection at 1 MHz within 1.6 dB of the extracted core at every corner,
+where DR37 found 7.7 to 12.8 dB; the record does not show how much of that
+the new capacitors on the bias lines account for, so DR37 stays with the
+work on the model.

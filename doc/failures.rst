@@ -28,7 +28,7 @@ Bias-ready flag read ready on a stopped reference
 Bias-ready flag ready 300 ns early on a 3.0 V step
    The rail edge coupled the current-sense node up through the copy's drain
    and the decision inverter's PMOS gate before any current flowed (design
-   review DR44). 100 fF from the sense node to VSS holds it down.
+   review DR44). 100 fF from the sense node to VSS holds it down (now 250 fF, below).
 
 Power-good (pgood)
 ------------------
@@ -236,7 +236,43 @@ Power-good pulses at the range hand-over on a slow power-up
    output-good detector did not stop it. A delay of about 5 us on the pin
    cured tt but not fast, where it was 2.5 us against a dip that comes
    3.3 us after output-good rises. The delay's current was halved and its
-   capacitor enlarged, for 6.7 us at fast, 10.4 us at tt and 15 us at slow.
+   capacitor enlarged: in the cold start the pin now rises 7.3 us (fast),
+   11.5 us (tt) and 19.1 us (slow) after the output reaches 0.95 V
+   (runs/coldstart.txt, extracted core).
+
+Output to the rail on a fast fall in the heavy range, extracted core
+   On the extracted core (railfall bench, tt), a fall from 3.0 to 1.4 V in
+   10 ns or 1 us in the heavy range drove VOUT to 1.39 V with power-good
+   high, recovering after 3.3 to 4.1 us, where the schematic kept VOUT
+   within 0.96 to 1.00 V. Probing showed the cascode bias VBP staying near
+   1.0 V against its 0.41 V target for about 1.5 us after the fall: the
+   load cascodes turned off, the folding side pulled the pass gate down and
+   the pass device turned fully on. In the drawn core the gate of the VBP
+   sinks (VBH, fed 0.1 uA) couples to falling lines (17 fF to EN, 29 fF to
+   VBP), and the amplifier's bias line IB_EA, held only by a 0.2 uA sink,
+   lags the rail, so the sinks stop while VBP must fall. Attempts, each on
+   the extracted core at tt: 0.3 pF from VBP to the rail (no change, 0.875
+   and 1.375 V); VBH shielded in the layout (its couplings gone, still 0.881
+   and 1.370 V); the same with 0.5 pF from IB_EA to the rail (0.886 and
+   1.314 V); 0.5 pF from VBH to VSS (0.921 and 1.056 V; 0.881 and 1.208 V at
+   fast, where the rows fail); 1 pF from VBH to VSS (0.901 and 1.006 V);
+   1.5 pF (0.899 V, and 1.405 V in another case); 0.5 pF from VBH plus 0.5 pF from IB_EA
+   to the rail (0.930 and 1.052 V); 1 pF from VBH plus 0.25 pF from IB_EA
+   (0.909 and 1.006 V); 1 pF from VBH plus 0.5 pF from IB_EA (0.919 and
+   1.005 V at tt, 0.923 and 1.003 V at slow, 0.922 and 1.028 V at fast).
+   The last is in the design (XCBH in ldo_core, XCE in ibias). Its lowest
+   VOUT misses the 0.95 V aim in the 10 ns heavy fall at every corner; the
+   rows (0.9 to 1.1 V) are met. The figures move by tens of millivolts
+   with the routing that a capacitor's size changes, so the redraw of the
+   core (GATE apart from VBNC, IB_EA beside VRECT) is where the aim is taken
+   up again.
+
+Bias-ready flag 0.5 us ahead of the amplifier's bias
+   The 0.5 pF from IB_EA to the rail (XCE) starts the line at the rail on a
+   power-up step, so its current reached half 0.50 us after BOK read ready
+   at tt (bias_start bench, own row bok_early, at most 100 ns). The sense
+   node's capacitor went from 100 to 250 fF, which delays BOK by about the
+   same: 34 ns at tt, 0 at slow and 47 ns at fast.
 
 Benches
 -------
@@ -268,6 +304,38 @@ Chain and cold start too slow
    At reltol 1e-4 and 34 ps steps the 25 us chain needed close to an hour.
    The chain now runs 15 us (power-good trips near 4 us and the output
    settles by 9 us) at reltol 1e-3 and 50 ps steps, in about 13 minutes.
+
+Chain with no value within its time-out on a shared machine
+   The 15 us chain at 50 ps steps took 23.4 minutes on an idle core and
+   printed nothing until its end, so CI on a machine shared with other
+   simulations timed out (design review DR41). The chain now takes
+   trapezoidal steps of at most 100 ps, stops every simulated microsecond
+   for a progress line, and ends 5 us after the tick at which the enable is
+   first seen high (8 us at tt), which ``make chain`` shows as it runs. At tt
+   on the extracted core it gave the enable at 2.553 us and VOUT 1.0002 V,
+   against 2.575 us and 1.0003 V from the former 50 ps settings over the
+   same window (two chain runs, this landing). The power-good pin, held
+   until the output has been good for about 10 us, rises after the run ends;
+   the rail-fall and cold-start benches see it. The cold start takes the
+   same steps and ends 3 us after the pin rises.
+
+Pass-gate bench without an operating point on the changed supervisor
+   With the power-good pin's hold nodes and the comparator's new states,
+   newton and the transient operating point of the pass-gate bench failed in
+   the heavy range ("timestep too small" in the power-good divider), so
+   ``make passgate`` wrote no record. The bench points newton at the
+   enabled state of the new nodes and sets rshunt to 1e12, after which every
+   case at tt found its operating point.
+
+Crossings record that failed a bench it never ran
+   ``make crossings`` runs seven benches, but its record script listed every
+   bench of bench/crossings.toml, which also holds the headroom bench that
+   the headroom attempts run at the crossings, and marked it failed with no
+   run at each crossing. The script now reports the benches that the
+   Makefile names. The same rerun found the rejection bench without an
+   operating point at the ss, 1.4 V, 0 C, best-case-passives crossing; with
+   rshunt at 1e12, as in the pass-gate bench, it found one, and its figure
+   at tt did not move (36.678 dB).
 
 Run-down check that could not fail
    The rail-fall bench checked that the storage had run down with the
