@@ -33,7 +33,9 @@ iload vout 0 pwl(0 0 30u 0 30.1u 100u 50u 100u 50.1u 200u 70u 200u 70.1u 0
 .control
 set num_threads=1
 save vout vrect xldo.light_h xldo.xcore.taile xldo.xcore.tail
-tran 20n 182u
+* steps of at most 100 ns; against 20 ns they moved no output value by more than 0.5 uV (tt, 1.4 V,
+* one mismatch sample, both step sizes run) and take half the time
+tran 100n 182u
 
 * output at the end of each step
 let fail = 0

@@ -5,7 +5,7 @@ railfall: output and power-good while the harvested rail moves
 .option trtol=1 chgtol=1e-15
 .param lightrange=0 rload=50k trise=10n vhigh=3.0 tfall=10n vlow=1.4 tdown=30u topen=1
 
-* 0 runs the rows' cases, 1 the stress record's
+* 0 runs the rows' cases, 1 the stress record's, 2 the rows' two 10 ns falls alone
 .param cases=0
 .csparam cases={cases}
 
@@ -48,7 +48,23 @@ if cases < 0.5
   compose c_tstop values 65u 65u 70u 65u 65u 70u 55u 45u 1.83m 45u 1.83m
   compose c_edges values 1 1 1 1 1 1 2 1 1 1 1
   compose c_step values 5n 5n 5n 5n 5n 5n 5n 5n 100n 5n 100n
-else
+end
+if cases > 1.5
+  * the rows' two 10 ns falls alone, the shortest cases, for the planted supervisor fault
+  set caselist = ( fall10n_light fall10n_heavy )
+  compose c_light values 1 0
+  compose c_rload values 1meg 50k
+  compose c_trise values 10n 10n
+  compose c_vhigh values 3.0 3.0
+  compose c_vlow values 1.4 1.4
+  compose c_tfall values 10n 10n
+  compose c_tdown values 40u 40u
+  compose c_topen values 1 1
+  compose c_tstop values 65u 65u
+  compose c_edges values 1 1
+  compose c_step values 5n 5n
+end
+if abs(cases - 1) < 0.5
   * stress record: falls of 100 ns and 1 ms, a run-down at three times the heavy range and one in the
   * light range, and falls below the operating range, where power-good must fall
   set caselist = ( fall100n_light fall100n_heavy fall1ms_light fall1ms_heavy rundown600u_heavy rundown20u_light below1u_light below1u_heavy below1ms_heavy )

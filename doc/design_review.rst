@@ -549,8 +549,9 @@ and the model with the drawn periphery.
      - CI passes only on an idle machine
      - The chain runs trapezoidal 100 ps steps (11 an RF period) for a
        shorter window and prints a line each simulated microsecond, and the
-       cold start uses the same settings. Each bench's wall time is given
-       with the CI run in the README.
+       cold start uses the same settings. The longest benches start first
+       and ldo_dc takes 100 ns steps, so that CI stays under 30 minutes.
+       Each bench's wall time is given with the CI run in the README.
      - CI; ``make chain``
 
 Review of the changed supervisor

@@ -337,6 +337,25 @@ Crossings record that failed a bench it never ran
    rshunt at 1e12, as in the pass-gate bench, it found one, and its figure
    at tt did not move (36.678 dB).
 
+Planted input-pair fault no longer caught
+   The low-rail bench refused a run whose power-good pin was low at its
+   1.19 V rail. Once the pin also needed the output good, the swapped input
+   pair (fault_input_pair) left the pin low, so the bench gave no value
+   instead of a missed row, and CI failed the fault. The bench now checks
+   the comparator's enable, which is what the 1.19 V case is about, and the
+   faulted copy's output (0.00004 V at tt) misses vout_rail_119 again.
+
+CI over 30 minutes with the rail-fall rows
+   The first CI run of this landing took 43.6 minutes on a clean clone
+   (specification rows 27.5 minutes, planted faults 15.6 minutes). The
+   rail-fall bench (7.5 minutes a corner) was the last bench in the
+   configuration, so it started after the 180 mismatch runs of ldo_dc, and
+   its fault reran all eleven cases at every corner on both the clean and
+   the faulted copy. The longest benches now come first, ldo_dc takes steps
+   of at most 100 ns (its outputs moved by at most 0.5 uV against 20 ns, in
+   half the time), and the fault runs only the rows' two 10 ns falls, still
+   judged by railfall_vout_min.
+
 Run-down check that could not fail
    The rail-fall bench checked that the storage had run down with the
    rail's lowest value over the whole run, which includes the 0 V before
