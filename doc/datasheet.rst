@@ -7,7 +7,8 @@ and regulates the stored rail (VRECT, 1.4 to 3.0 V) to a 1.0 V logic supply
 (VOUT) without an external output capacitor. The regulator has a light range
 for up to 20 uA at 3.8 uA of quiescent current and a heavy range for up to
 200 uA. A power-good comparator enables the regulator once the rail passes
-1.30 V and disables it below 1.10 V.
+1.317 V and disables it below 1.174 V, and the PGOOD pin rises once the
+output has been good for several microseconds after that.
 
 The IP contains five blocks: a four-stage cross-coupled differential-drive
 rectifier (rect), a beta-multiplier current reference with its own start-up
@@ -28,10 +29,10 @@ Block diagram
                                                       ibias        pgood            ldo
                                                    beta mult.   divider, comp.   folded-cascode EA,
                                                    + start-up   + hysteresis     HV pass device,
-                                                        | IB_PG      | PGOOD     cascode Miller Cc
-                                                        +----------> +---------> EN       |
+                                                        | IB_PG, BOK | EN        cascode Miller Cc,
+                                                        +----------> +---------> EN       output-good + hold
                                                         +----------------------> IB_EA    +--> VOUT 1.0 V
-                                                                     VREF 0.4 V -->  LIGHT -->
+                                                                     VREF 0.4 V -->  LIGHT -->   +--> PGOOD
 
 Pins
 ----
@@ -70,7 +71,10 @@ Pins
    * - PGOOD
      - output
      - 0 or VRECT
-     - Power-good, also the regulator's enable.
+     - Power-good. High while the comparator's enable is high and the
+       output has been above about 0.94 V for the hold time (about 12 us at
+       tt); low at once when the enable falls. The regulator's enable is
+       internal.
    * - VSS
      - ground
      - 0
@@ -126,9 +130,10 @@ worst-case passives) and fast (ff, 3.0 V, 70 C, best-case passives).
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run named in the README's results table,
-in which the regulator decks simulated the extracted core (layout/core.tcl)
-and the other blocks their schematics. Output figures are the mean less or
+Every figure below comes from the CI run named in the README's results table
+(the power-good hold time from ``make coldstart``, runs/coldstart.txt), in
+which the regulator decks simulated the extracted core (layout/core.tcl) and
+the other blocks their schematics. Output figures are the mean less or
 plus three sigma of 30 mismatch samples at 1.4 and 3.0 V. Model figures come
 from ``make model-record`` (runs/model.txt).
 
@@ -156,32 +161,56 @@ from ``make model-record`` (runs/model.txt).
      - schematic
    * - Power-good rising threshold (V)
      - rail step to 1.8 V
-     - 1.296
-     - 1.304
-     - 1.311
+     - 1.313
+     - 1.317
+     - 1.320
      - schematic
    * - Power-good hysteresis (V)
      -
-     - 0.197
-     - 0.211
+     - 0.135
+     - 0.142
      -
+     - schematic
+   * - Power-good hold after the output is good (us)
+     - cold start, fast / tt / slow
+     - 7.3
+     - 11.5
+     - 19.1
+     - extracted core
+   * - Output while PGOOD is high (V)
+     - rail falls 3.0 to 1.4 V in 10 ns to 4 us, 200 uA run-down, power-ups
+     - 0.919
+     -
+     - 1.028
+     - extracted core
+   * - Output back within 0.96 to 1.04 V after a fall (us)
+     - from the rail settling at 1.4 V
+     -
+     -
+     - 2.7
+     - extracted core
+   * - Bias-ready flag ahead of the amplifier's bias (ns)
+     - rail step to the corner's rail in 10 ns
+     -
+     -
+     - 46.9
      - schematic
    * - Output, light range (V)
      - 0 to 20 uA, 1.4 to 3.0 V
-     - 0.9853
+     - 0.9822
      -
-     - 1.016
+     - 1.0171
      - extracted core
    * - Output, heavy range (V)
      - 0 to 200 uA, 1.4 to 3.0 V
-     - 0.9861
+     - 0.9876
      -
-     - 1.016
+     - 1.0133
      - extracted core
    * - Quiescent current, light range (uA)
      - tt
      -
-     - 3.81
+     - 3.83
      -
      - extracted core
    * - Quiescent current, heavy range (uA)
@@ -192,51 +221,51 @@ from ``make model-record`` (runs/model.txt).
      - extracted core
    * - Phase margin (deg)
      - each range, divider-only and full load, 1.4 V to the corner's rail
-     - 60.0
+     - 59.9
      -
      -
      - extracted core
    * - Gain margin (dB)
      - each range, divider-only and full load, 1.4 V to the corner's rail
-     - 25.4
+     - 25.3
      -
      -
      - extracted core
    * - Rail rejection at 100 kHz (dB)
      - heavy range, divider-only and 200 uA
-     - 33.2
-     - 34.6
+     - 35.1
+     - 36.7
      -
      - extracted core
    * - Rail rejection at 100 kHz (dB)
      - heavy range, tt
      -
-     - 33.6
+     - 35.6
      -
      - model
    * - Droop (mV)
      - 10 to 150 uA in 1 ns, heavy range
      -
-     - 60.8
-     - 66.5
+     - 61.0
+     - 66.7
      - extracted core
    * - Output at 0.95 V after a rail step to 1.8 V (us)
      - either range
      -
-     - 6.0
-     - 9.1
+     - 4.9
+     - 8.2
      - extracted core
    * - Output noise, 1 kHz to 10 MHz (uV rms)
      - heavy range, estimate from .noise
      -
-     - 224
-     - 250
+     - 221
+     - 244
      - extracted core
    * - Output excursion on a range change (mV)
      - no load, 1.4 and 3.0 V
      -
      -
-     - 12.0
+     - 11.9
      - extracted core
    * - Droop 1 us after LIGHT falls (mV)
      - 0 to 150 uA step
@@ -253,8 +282,8 @@ Light range
 
 Drive LIGHT high from logic supplied by VOUT. The amplifier then runs on a
 0.3 uA tail with 5 pF of compensation and the whole IP draws 3.8 uA at tt with
-no load. Loads up to 20 uA are served. The output stays within 0.985 and
-1.016 V over rail, load and mismatch at three sigma. The light range's
+no load. Loads up to 20 uA are served. The output stays within 0.982 and
+1.017 V over rail, load and mismatch at three sigma. The light range's
 bandwidth is about a tenth of the heavy range's, so load steps of more than a
 few microamperes belong in the heavy range.
 
@@ -272,20 +301,78 @@ Changing range in regulation
 
 The range can change at any time while the output regulates. The switched
 compensation plates are parked on a replica of the folding node while they are
-out, so reconnecting them moves the output by at most 7 mV (to light) and
-12 mV (to heavy) with no load.
+out, so reconnecting them moves the output by at most 6.4 mV (to light) and
+11.9 mV (to heavy) with no load.
 
 Start-up and power-good
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-PGOOD rises when VRECT passes 1.30 V (1.296 to 1.311 V over the corners) and
-falls 0.2 V lower. It enables the regulator, which holds the heavy range until
-the output passes about 0.9 V whatever LIGHT says, so that the first ramp is
-fast. After a rail step to 1.8 V the output reaches 0.95 V within 9.1 us at
-every corner. From an empty storage at tt, power-good trips at 19.9 us and the
-output reaches 0.95 V at 21.6 us (``make coldstart``, runs/coldstart.txt,
-schematic). Charging the 100 pF output costs about 100 pC, which the 1 nF
-storage must supply, so the rail dips by about 0.1 V when power-good trips.
+The reference's bias-ready flag (BOK) reads a copy of the reference's own
+branch current, so it is low while the reference is stopped, whatever the
+rail does. The comparator's enable (EN, internal) rises when BOK is high and
+VRECT passes 1.317 V (1.313 to 1.320 V over the corners), and falls
+0.142 V lower or when BOK falls. EN starts the regulator, which holds the
+heavy range until the output passes about 0.9 V whatever LIGHT says, so that
+the first ramp is fast. After a rail step to 1.8 V the output reaches 0.95 V
+within 8.3 us at every corner.
+
+The PGOOD pin rises only once EN is high and an output-good detector on the
+feedback divider has seen VOUT above about 0.94 V for its hold time, and falls
+with EN at once. The hold time is a 25 nA current charging 0.48 pF:
+7.3 us at fast, 11.5 us at tt and 19.1 us at slow in the cold start below,
+from the output reaching 0.95 V to the pin.
+From an empty storage the enable rises at 18.4, 23.1 and 15.0 us, the output
+reaches 0.95 V at 21.4, 26.9 and 17.1 us and PGOOD rises at 32.8, 46.0 and
+24.4 us (tt, slow, fast;
+``make coldstart``, runs/coldstart.txt, extracted core). Charging the 100 pF
+output costs about 100 pC, which the 1 nF storage must supply, so the rail
+dips by about 0.1 V when the regulator starts.
+
+Rail falls
+~~~~~~~~~~
+
+On a battery-free radio the rail falls whenever RF fades or the logic draws a
+burst. The reference's gate lines are held to their own rails by 0.5 pF each,
+and the amplifier's bias line to the rail and the gate of its cascode bias
+sinks to ground; before these, a 10 ns fall stopped every bias current
+(design review DR32). The rail-fall bench
+feeds the rail through 50 ohm onto the 1 nF storage, with 1 uA in the light
+range or 20 uA in the heavy range, and counts the pin's edges. On the
+extracted core, at every corner:
+
+* Falls from 3.0 to 1.4 V in 10 ns, 1 us and 4 us: PGOOD stays high and VOUT
+  stays within 0.919 to 1.028 V. The lowest values come from the
+  heavy range's 10 ns fall; the light range stays above 0.954 V. VOUT
+  is back within 0.96 to 1.04 V at most 2.7 us after the rail settles.
+* The storage alone running down from 1.8 V at 200 uA: PGOOD falls while
+  VOUT is still above 0.935 V.
+* Power-ups from 0 to 1.8 V at 1 V/us and at 1 V/ms, in either range: PGOOD
+  rises once, with VOUT in its band.
+
+Slower and harder cases (``make railfall-stress``, runs/railfall_stress.txt,
+extracted core): falls in 100 ns and 1 ms keep VOUT within 0.919 and
+1.019 V; the storage running down at 600 uA, three times the heavy range's
+maximum, leaves VOUT at 0.71 to 0.83 V before PGOOD falls; a fall to 0.9 V in
+1 us, below the operating range, leaves it at 0.86 to 0.87 V in the heavy
+range (0.97 V in the light range). In every case the pin gives only the
+edges expected (it stays high through the falls to 1.4 V and falls once in
+the others), and VOUT never passes 1.019 V while PGOOD is high.
+
+Power-good recipe
+~~~~~~~~~~~~~~~~~
+
+* Treat PGOOD as the only sign that VOUT is usable. Start the logic on its
+  rise, not on a time after RF appears: the pin already waits for the output
+  to have been good for its hold time.
+* Keep the logic in the light range, or below 20 uA, until PGOOD is high;
+  change range only while it is high, and apply loads above 20 uA at least
+  1 us after LIGHT falls.
+* On the fall of PGOOD, stop at once: it falls before VOUT leaves 0.9 V for
+  storage run-downs up to 200 uA and rail falls down to 1.4 V, but for a
+  heavier drain or a fall below the operating range VOUT may already be
+  below 0.9 V (see above).
+* After PGOOD falls, wait for its next rise; it does not rise again while
+  VOUT is below 0.9 V.
 
 Storage, match and reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -306,15 +393,16 @@ rectifier's from its schematic.
 .. image:: datasheet_rejection.png
    :width: 80%
 
-Rail rejection of the heavy range. Up to 400 kHz the model reads 1 to 2 dB
-less than the extracted core. It places the narrow rejection peak near 1.7 MHz,
-where the extracted core has it near 1.3 MHz.
+Rail rejection of the heavy range. Up to 100 kHz the model reads about 1 dB
+less than the extracted core, and above it follows the core within about
+1.5 dB: both have their least rejection near 350 kHz and a narrow peak near
+1.3 MHz.
 
 .. image:: datasheet_noise.png
    :width: 80%
 
 Output noise density of the heavy range, the model against .noise. Integrated
-from 1 kHz to 10 MHz, .noise gives 217 uV (divider-only) and 224 uV (200 uA),
+from 1 kHz to 10 MHz, .noise gives 214 uV (divider-only) and 221 uV (200 uA),
 and the model 214 and 221 uV.
 
 .. image:: datasheet_loop.png
@@ -325,13 +413,15 @@ Loop gain broken between FB and FBIN in each range, divider-only and full load.
 .. image:: datasheet_load.png
    :width: 80%
 
-Output against load, mismatch-free. The light range moves 0.06 mV over 0 to
+Output against load, mismatch-free. The light range moves 0.07 mV over 0 to
 20 uA and the heavy range 0.16 mV over 0 to 200 uA.
 
 .. image:: datasheet_startup.png
    :width: 80%
 
 Rail, power-good and output after a bench rail step to 1.8 V, in both ranges.
+The output reaches 0.95 V 4.9 us after the step, and PGOOD rises about 12 us
+later, after its hold time.
 
 .. image:: datasheet_rail.png
    :width: 80%
@@ -360,12 +450,14 @@ reads the wiring capacitance from the extracted netlist. Mismatch comes from
 the kit's own deviations of threshold, current factor, width and length. The
 reference block's noise and mismatch are left out.
 
-At tt the model's rejection at 100 kHz is 33.6 dB against 34.6 dB of the
-extracted core at divider-only load, and 34.0 against 35.1 dB at 200 uA
-(model_psrr, 1.06 dB at most). At slow and fast it reads 0.9 to 1.1 dB low at
-100 kHz. Its noise is within 3 %, its phase margins within 2 degrees of the
-loop bench, and its three-sigma output band within 4 mV of 30 ldo_dc samples
-(``make model-record``, runs/model.txt).
+At tt the model's rejection at 100 kHz is 35.6 dB against 36.7 dB of the
+extracted core at divider-only load, and 35.9 against 37.0 dB at 200 uA. At
+slow and fast it reads 1.0 to 1.2 dB low at 100 kHz, and at 1 MHz within
+1.6 dB at every point of the record (7.7 to 12.8 dB before this circuit's
+capacitors on the bias lines, design review DR37; the record does not
+separate their share). Its noise is within 1 %, and its
+three-sigma output band within 1.5 mV of 30 ldo_dc samples
+(``make model-record``, runs/model.txt, extracted core).
 
 .. list-table:: Output at three sigma of mismatch at tt, model against 30 ldo_dc samples on the extracted core (V)
    :header-rows: 1
@@ -377,19 +469,19 @@ loop bench, and its three-sigma output band within 4 mV of 30 ldo_dc samples
    * - 1.4 V
      - light
      - 0.9860 to 1.0139
-     - 0.9865 to 1.0153
+     - 0.9858 to 1.0139
    * - 1.4 V
      - heavy
      - 0.9891 to 1.0108
-     - 0.9863 to 1.0142
+     - 0.9878 to 1.0121
    * - 3.0 V
      - light
      - 0.9866 to 1.0133
-     - 0.9870 to 1.0148
+     - 0.9866 to 1.0132
    * - 3.0 V
      - heavy
      - 0.9892 to 1.0108
-     - 0.9862 to 1.0145
+     - 0.9879 to 1.0123
 
 Open points
 -----------
@@ -407,8 +499,10 @@ with their figures.
 * At ff and 70 C a few core devices sit in triode or keep less than the
   50 mV of saturation margin the core is budgeted for, while every binding
   row still holds (design review DR29).
-* A rail step from 3.0 to 1.4 V in 10 ns stops the light range's loop until
-  power-good falls (design review DR31). The loaded storage can't fall that
-  fast.
+* The aim of VOUT within 0.95 to 1.05 V whenever PGOOD is high is missed by
+  the heavy range's 10 ns and 100 ns falls (0.919 V at the lowest) and,
+  at slow, by the 200 uA run-down; the rows' band of 0.9 to 1.1 V is met.
+* A storage run-down at 600 uA and a fall below the operating range leave
+  VOUT below 0.9 V before PGOOD falls (above).
 * The planted cut of the folding cascodes to minimum length moves the
   rejection at 100 kHz by only 0.4 dB, so the rejection row does not catch it.

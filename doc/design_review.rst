@@ -514,8 +514,11 @@ and the model with the drawn periphery.
        runs/coldstart.txt were made on older cores. The loop bench reads 1.8
        to 2.4 degrees above double injection in the heavy range.
      - records do not describe the product
-     - Every record rerun on the current circuit in this landing, the cold
-       start at every corner. Bringing the loop bench within 1 degree of
+     - passgate, loop_crosscheck, crossings, headroom, model and coldstart
+       rerun on this landing's final circuit, the cold start at every
+       corner; rail_light, of the rectifier alone, which this landing does
+       not change, was not, and the attempts records keep their own
+       circuits. Bringing the loop bench within 1 degree of
        double injection is open, taken by the work on the core's redraw.
      - the records under runs/
    * - DR37

@@ -314,7 +314,9 @@ Chain with no value within its time-out on a shared machine
    first seen high (8 us at tt), which ``make chain`` shows as it runs. At tt
    on the extracted core it gave the enable at 2.553 us and VOUT 1.0002 V,
    against 2.575 us and 1.0003 V from the former 50 ps settings over the
-   same window (two chain runs, this landing). The power-good pin, held
+   same window (two chain runs in this landing, made before the sense
+   node's capacitor went from 100 to 250 fF, which moves the enable at tt
+   to 2.37 us in CI). The power-good pin, held
    until the output has been good for about 10 us, rises after the run ends;
    the rail-fall and cold-start benches see it. The cold start takes the
    same steps and ends 3 us after the pin rises.

@@ -5,8 +5,9 @@ It turns incident RF at -6 dBm available into a regulated 1.0 V rail for the
 baseband logic of a battery-free sensor radio. A four-stage cross-coupled
 rectifier charges a 1 nF storage capacitor (VRECT, 1.4 to 3.0 V). A
 beta-multiplier reference biases a power-good comparator and a capless
-low-dropout regulator, which the comparator enables once VRECT passes 1.30 V
-and disables below 1.10 V. The regulator has a light range (0 to 20 uA) and a
+low-dropout regulator, which the comparator enables once VRECT passes 1.32 V
+and disables below 1.17 V. The power-good pin rises once the output has been
+good for several microseconds, and falls with the enable. The regulator has a light range (0 to 20 uA) and a
 heavy range (0 to 200 uA), chosen by LIGHT. Its stability is shown by a
 loop-gain measurement that breaks the loop between the feedback divider and
 the amplifier's input, and the extractor that reads it is part of the product.
@@ -28,79 +29,99 @@ the electrical characteristics and a recipe for each load range.
 
 ## Results
 
-The figures below come from one whole run of the CI job on a clean clone with
-an empty HOME (2026-12-25, commit 6507ff7), in which every regulator deck
-simulated the extracted core (layout/core.tcl) and the other blocks their
-schematics. The sign-off command's own table calls these rows "schematic",
-although the core in each regulator deck is the extracted one (its netlist
-holds the extraction's wiring capacitors). "Worst" is the worst value
-over the corners that the row runs at, and for the output rows mean less or
-plus three sigma of 30 mismatch samples at 1.4 and 3.0 V. Every row is met
-(41 of 41). model_psrr is the model's rejection at 100 kHz against the
-extracted core's at tt, the larger difference of the two loads. The run's
-verdict was SIGNOFF OPEN, because the planted fault fault_cascode_length is
-not caught by the rejection row (signoff/pending). The whole job took 22
-minutes.
+The figures below come from one whole run of the CI job on a clean clone of
+commit 6c281ef with an empty HOME (2026-12-26), in which every regulator deck
+simulated the extracted core (layout/core.tcl) and the other blocks (rect,
+ibias, pgood) their schematics; the sign-off command's own table calls these
+rows "schematic" because those blocks are not drawn. "Worst" is the worst
+value over the corners that the row runs at, and for the output rows mean less
+or plus three sigma of 30 mismatch samples at 1.4 and 3.0 V. Every binding row
+is met (46 of 46); of the stretch rows, railfall_vout_min_aim is missed
+(signoff/pending, railfall_aim). model_psrr is the model's rejection at
+100 kHz against the extracted core's at tt, the larger difference of the two
+loads. The run's verdict was SIGNOFF OPEN, because the planted fault
+fault_cascode_length is not caught by the rejection row (signoff/pending).
+The whole job took 26.2 minutes on 8 cores with nothing else running; the
+specification rows took 20.0 minutes and the planted faults 5.7 minutes.
 
-| Row | Limit | tt | Worst (where) | Netlist |
+| Row | Limit | tt | Worst (where) | Verdict |
 |---|---|---|---|---|
-| rail_40u | at least 1.4 V | 2.817 | 2.569 (fast) | schematic |
-| chain_typ | at least 0.96 and at most 1.04 V | 1.001 | 1.001 (tt) to 1.001 (tt) | extracted core |
-| chain_corners | at least 0.96 and at most 1.04 V | 1.001 | 0.9996 (slow) to 1.001 (fast) | extracted core |
-| vout_light_min | at least 0.96 V | - | 0.9853 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
-| vout_light_max | at most 1.04 V | - | 1.016 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
-| vout_heavy_min | at least 0.96 V | - | 0.9861 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
-| vout_heavy_max | at most 1.04 V | - | 1.016 (fast_vdd_3.0, 3 sigma of 30) | extracted core |
-| pm_light_min_load | at least 50 deg | 63.5 | 62.99 (slow) | extracted core |
-| pm_light_max_load | at least 50 deg | 88.34 | 87.12 (fast) | extracted core |
-| pm_heavy_min_load | at least 50 deg | 59.96 | 59.96 (tt) | extracted core |
-| pm_heavy_max_load | at least 50 deg | 88.64 | 85.21 (fast) | extracted core |
-| gm_light_min_load | at least 10 dB | 27.61 | 26.92 (fast) | extracted core |
-| gm_light_max_load | at least 10 dB | 32.06 | 32.06 (tt) | extracted core |
-| gm_heavy_min_load | at least 10 dB | 30.61 | 29.09 (fast) | extracted core |
-| gm_heavy_max_load | at least 10 dB | 29.27 | 29.19 (slow) | extracted core |
-| psrr_100k | at least 26 dB | 34.63 | 33.18 (fast) | extracted core |
-| droop | at most 120 mV | 60.77 | 64.03 (fast) | extracted core |
-| iq_light | at most 4 uA | 3.809 | 3.809 (tt) | extracted core |
-| iq_heavy | at most 25 uA | 20.86 | 20.86 (tt) | extracted core |
-| pg_rise | at least 1.25 and at most 1.35 V | 1.304 | 1.296 (fast) to 1.311 (slow) | schematic |
-| pg_hysteresis | at least 0.1 V | 0.2112 | 0.1968 (fast) | schematic |
-| t_start | at most 20 us | 6.048 | 9.065 (slow) | extracted core |
-| iref_start | at least 0.05 uA | 0.194 | 0.154 (slow) | schematic |
-| model_psrr | at most 3 dB | 1.063 | 1.063 (tt) | model against extracted core |
-| noise (stretch) | at most 300 uV | 224.1 | 250.3 (fast) | extracted core |
-| rect_eff_peak (stretch) | at least 30 % | 57.88 | 57.88 (tt) | schematic |
-| vout_rail_119 | at least 0.96 and at most 1.04 V | 1 | 1 (slow) to 1 (fast) | extracted core |
-| toggle_to_light | at most 40 mV | 3.304, 3.379 | 6.582 (fast_vdd_3.0) | extracted core |
-| toggle_to_heavy | at most 40 mV | 6.485, 5.654 | 12.04 (fast_vdd_1.4) | extracted core |
-| toggle_heavy_load | at most 120 mV | 76.79, 73.52 | 77.56 (slow_vdd_1.4) | extracted core |
-| step_light_overshoot | at most 20 % | 0.051 | 0.164 (slow) | extracted core |
-| step_heavy_overshoot | at most 20 % | 0.900 | 1.863 (fast) | extracted core |
-| lv_stress | at most 1.5 V | 1.04 | 1.04 (tt) | extracted core |
-| psrr_100k_low_rail | at least 26 dB | 33.98 | 33.98 (tt_vdd_1.4) | extracted core |
-| droop_low_rail | at most 120 mV | 61.82 | 66.48 (fast_vdd_1.4) | extracted core |
-| pm_low_rail_light_0 | at least 50 deg | 64.1 | 64.1 (tt_vdd_1.4) | extracted core |
-| gm_low_rail_light_0 | at least 10 dB | 27.41 | 25.39 (fast_vdd_1.4) | extracted core |
-| pm_low_rail_light_max | at least 50 deg | 88.53 | 87.53 (fast_vdd_1.4) | extracted core |
-| gm_low_rail_light_max | at least 10 dB | 32.74 | 32.03 (fast_vdd_1.4) | extracted core |
-| pm_low_rail_heavy_0 | at least 50 deg | 60.06 | 60.06 (tt_vdd_1.4) | extracted core |
-| gm_low_rail_heavy_0 | at least 10 dB | 30.48 | 28.61 (fast_vdd_1.4) | extracted core |
-| pm_low_rail_heavy_max | at least 50 deg | 88.64 | 85.21 (fast_vdd_1.4) | extracted core |
-| gm_low_rail_heavy_max | at least 10 dB | 29.13 | 29.13 (tt_vdd_1.4) | extracted core |
+| rail_40u | at least 1.4 V | 2.817 | 2.569 (fast) | met |
+| chain_typ | at least 0.96 and at most 1.04 V | 0.9972 | 0.9972 (tt) | met |
+| chain_corners | at least 0.96 and at most 1.04 V | 0.9972 | 0.9972 (tt) | met |
+| vout_light_min | at least 0.96 V | - | 0.9822 (fast_vdd_3.0, 3 sigma of 30) | met |
+| vout_light_max | at most 1.04 V | - | 1.017 (fast_vdd_3.0, 3 sigma of 30) | met |
+| vout_heavy_min | at least 0.96 V | - | 0.9876 (fast_vdd_1.4, 3 sigma of 30) | met |
+| vout_heavy_max | at most 1.04 V | - | 1.013 (fast_vdd_3.0, 3 sigma of 30) | met |
+| pm_light_min_load | at least 50 deg | 63.48 | 62.97 (slow) | met |
+| pm_light_max_load | at least 50 deg | 88.34 | 87.12 (fast) | met |
+| pm_heavy_min_load | at least 50 deg | 59.95 | 59.92 (fast) | met |
+| pm_heavy_max_load | at least 50 deg | 88.69 | 85.12 (fast) | met |
+| gm_light_min_load | at least 10 dB | 27.54 | 26.85 (fast) | met |
+| gm_light_max_load | at least 10 dB | 31.88 | 31.88 (tt) | met |
+| gm_heavy_min_load | at least 10 dB | 30.64 | 29.09 (fast) | met |
+| gm_heavy_max_load | at least 10 dB | 29.34 | 29.24 (slow) | met |
+| psrr_100k | at least 26 dB | 36.68 | 35.1 (slow) | met |
+| droop | at most 120 mV | 61.01 | 64.21 (fast) | met |
+| iq_light | at most 4 uA | 3.828 | 3.828 (tt) | met |
+| iq_heavy | at most 25 uA | 20.88 | 20.88 (tt) | met |
+| pg_rise | at least 1.25 and at most 1.35 V | 1.317 | 1.32 (slow) | met |
+| pg_hysteresis | at least 0.1 V | 0.1424 | 0.1351 (fast) | met |
+| t_start | at most 20 us | 4.89 | 8.241 (slow) | met |
+| iref_start | at least 0.05 uA | 0.194 | 0.154 (slow) | met |
+| model_psrr | at most 3 dB | 1.094 | 1.094 (tt) | met |
+| noise (stretch) | at most 300 uV | 220.7 | 244.1 (fast) | met |
+| rect_eff_peak (stretch) | at least 30 % | 57.88 | 57.88 (tt) | met |
+| vout_rail_119 | at least 0.96 and at most 1.04 V | 1 | 1 (fast) | met |
+| toggle_to_light | at most 40 mV | - | 6.352 (fast_vdd_3.0) | met |
+| toggle_to_heavy | at most 40 mV | - | 11.88 (fast_vdd_1.4) | met |
+| toggle_heavy_load | at most 120 mV | - | 77.56 (slow_vdd_1.4) | met |
+| step_light_overshoot | at most 20 % | - | 0.1655 (slow) | met |
+| step_heavy_overshoot | at most 20 % | - | 1.776 (fast) | met |
+| lv_stress | at most 1.5 V | 1.098 | 1.142 (slow) | met |
+| railfall_vout_min | at least 0.9 V | 0.9189 | 0.9189 (tt) | met |
+| railfall_vout_max | at most 1.1 V | 1.005 | 1.028 (fast) | met |
+| railfall_vout_min_aim (stretch) | at least 0.95 V | 0.9189 | 0.9189 (tt) | missed |
+| railfall_vout_max_aim (stretch) | at most 1.05 V | 1.005 | 1.028 (fast) | met |
+| railfall_recover | at most 20 us | 2.307 | 2.689 (slow) | met |
+| railfall_pg_glitches | at most 0 edges | 0 | 0 (tt) | met |
+| bok_early | at most 100 ns | 33.8 | 46.9 (fast) | met |
+| psrr_100k_low_rail | at least 26 dB | 35.7 | 35.7 (tt_vdd_1.4) | met |
+| droop_low_rail | at most 120 mV | 62.06 | 66.66 (fast_vdd_1.4) | met |
+| pm_low_rail_light_0 | at least 50 deg | 64.08 | 64.08 (tt_vdd_1.4) | met |
+| gm_low_rail_light_0 | at least 10 dB | 27.33 | 25.33 (fast_vdd_1.4) | met |
+| pm_low_rail_light_max | at least 50 deg | 88.52 | 87.52 (fast_vdd_1.4) | met |
+| gm_low_rail_light_max | at least 10 dB | 32.55 | 31.82 (fast_vdd_1.4) | met |
+| pm_low_rail_heavy_0 | at least 50 deg | 60.05 | 60.01 (fast_vdd_1.4) | met |
+| gm_low_rail_heavy_0 | at least 10 dB | 30.52 | 28.64 (fast_vdd_1.4) | met |
+| pm_low_rail_heavy_max | at least 50 deg | 88.69 | 85.15 (fast_vdd_1.4) | met |
+| gm_low_rail_heavy_max | at least 10 dB | 29.19 | 29.19 (tt_vdd_1.4) | met |
+
+Wall time of each bench in that run, the slowest corner, with the benches
+sharing the 8 cores: railfall 423 s, chain 421 s, rect 205 s, model 179 s,
+loop 140 s, loadstep 107 s, psrr 90 s, noise 89 s, iq 50 s, stress 46 s,
+range_toggle 43 s, startup 33 s, rect_eff 32 s, lowrail 22 s, one ldo_dc
+mismatch sample 20 s, droop 18 s, bias_start 8 s, pgood 2 s.
 
 rail_40u is the rail at which the storage's charge rate at 40 uA falls to zero,
 interpolated between two preset runs whose slopes have opposite signs and whose
 means lie within 50 mV, found by a short search (design review DR20). It is
 never extrapolated.
 
-The cold start from an empty rail at tt (`make coldstart`, runs/coldstart.txt,
-schematic): power-good at 19.9 us, VOUT at 0.95 V at 21.6 us, lowest VRECT
-after power-good 1.408 V, final VOUT 1.0006 V.
+The cold start from an empty rail (`make coldstart`, runs/coldstart.txt,
+extracted core): the enable rises at 18.4 / 23.1 / 15.0 us (tt / slow / fast),
+VOUT reaches 0.95 V at 21.4 / 26.9 / 17.1 us, power-good rises at 32.8 /
+46.0 / 24.4 us and VOUT ends at 1.0007 / 1.0005 / 1.0010 V; the lowest VRECT
+after the enable is 1.363 to 1.367 V. The three corners ran side by side in
+32, 41 and 26 minutes on a machine running other simulations as well.
 
 ## Commands
 
 Run the whole chain at typical, from a 1.2 V preset rail with RF on, and print
-the output voltage and the time at which power-good tripped:
+the time at which the power-good comparator's enable rose, the lowest rail
+after it and the output voltage; it prints a line for each simulated
+microsecond while it runs and ends 5 us after the enable rises (6.3 minutes
+on one core in the CI run above):
 
     make chain
 
@@ -121,7 +142,8 @@ Runs too long or too special for CI write committed records under runs/:
 
 | Target | Record | What it runs |
 |---|---|---|
-| make coldstart | runs/coldstart.txt | cold start from an empty rail at tt |
+| make coldstart | runs/coldstart.txt | cold start from an empty rail at every corner, to the power-good pin |
+| make railfall-stress | runs/railfall_stress.txt | rail falls in 100 ns and 1 ms, run-downs at 600 uA and 20 uA, falls below the operating range, every corner |
 | make headroom | runs/headroom.txt | VDS against saturation voltage of every core device at 1.4 V, ss, 0 C |
 | make passgate | runs/passgate.txt | loop broken at the pass gate by double injection, every corner and range |
 | make loop-crosscheck | runs/loop_crosscheck.txt | the margin rows' break against double injection at tt and slow |
