@@ -4,9 +4,7 @@ passgate: regulator loop broken at the pass gate, double injection
 .include lib/lightdrv.sp
 .include lib/core_nodeset.sp
 
-* without rshunt the heavy range's transient operating point collapsed its time step in the
-* power-good divider
-.option trtol=1 chgtol=1e-15 rshunt=1e12
+.option trtol=1 chgtol=1e-15
 .param lightrange=1 rload=1t vac=1 iac=0
 
 vdd src 0 {vdd}
@@ -27,8 +25,6 @@ rload vout 0 {rload}
 .nodeset v(vout)=1 v(en)={vdd} v(pgood)={vdd} v(bok)={vdd} v(light)={lightrange ? 1 : 0}
 + v(xldo.light_h)={lightrange ? vdd : 0} v(xldo.xa)={lightrange ? 0 : vdd}
 + v(xldo.xb)={lightrange ? vdd : 0} v(xldo.ok)={vdd} v(xldo.okb)=0
-+ v(xldo.gd)={vdd} v(xldo.gdb)=0 v(xldo.enl)=0 v(xgood.o2)=0 v(xgood.cmp)={vdd} v(xgood.pgb)=0
-+ v(xbias.dead)=0
 
 .control
 set num_threads=1

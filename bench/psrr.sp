@@ -3,8 +3,7 @@
 .include lib/lightdrv.sp
 .include lib/core_nodeset.sp
 
-* without rshunt the operating point failed at the ss, 1.4 V, 0 C, best-case-passives crossing
-.option trtol=1 chgtol=1e-15 rshunt=1e12
+.option trtol=1 chgtol=1e-15
 .param rload=1t
 
 * ripple enters at the bench source and is read at the vrect pin

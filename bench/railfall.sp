@@ -33,6 +33,11 @@ xwire pgood 0 cap_cmim w=3.6u l=3.6u
 .control
 set num_threads=1
 
+if abs(cases) > 0.01 & abs(cases - 1) > 0.01 & abs(cases - 2) > 0.01
+  echo "error: no case table cases = $&cases; 0 runs the rows, 1 the stress record, 2 the two 10 ns falls"
+  quit 1
+end
+
 * case: range, load, rise time, high rail, low rail, fall time, fall start, source open, end, power-good
 * edges, largest step
 if cases < 0.5

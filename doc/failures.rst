@@ -325,9 +325,11 @@ Pass-gate bench without an operating point on the changed supervisor
    With the power-good pin's hold nodes and the comparator's new states,
    newton and the transient operating point of the pass-gate bench failed in
    the heavy range ("timestep too small" in the power-good divider), so
-   ``make passgate`` wrote no record. The bench points newton at the
-   enabled state of the new nodes and sets rshunt to 1e12, after which every
-   case at tt found its operating point.
+   ``make passgate`` wrote no record. The sign-off configuration already
+   set rshunt to 1e12 for every bench, but the configurations of the
+   records (bench/passgate.toml, bench/crossings.toml, bench/records.toml)
+   did not; they now take the same options, and every case found its
+   operating point.
 
 Crossings record that failed a bench it never ran
    ``make crossings`` runs seven benches, but its record script listed every
@@ -335,9 +337,9 @@ Crossings record that failed a bench it never ran
    the headroom attempts run at the crossings, and marked it failed with no
    run at each crossing. The script now reports the benches that the
    Makefile names. The same rerun found the rejection bench without an
-   operating point at the ss, 1.4 V, 0 C, best-case-passives crossing; with
-   rshunt at 1e12, as in the pass-gate bench, it found one, and its figure
-   at tt did not move (36.678 dB).
+   operating point at the ss, 1.4 V, 0 C, best-case-passives crossing, for
+   the same reason as the pass-gate bench: the crossings' configuration
+   lacked the sign-off's rshunt.
 
 Planted input-pair fault no longer caught
    The low-rail bench refused a run whose power-good pin was low at its
