@@ -129,7 +129,8 @@ foreach case $caselist
   let points = length(high)
   let steps = high[1,points-1] - high[0,points-2]
   let edges = mean(abs(steps)) * (points - 1)
-  let extra = edges - expected
+  * a missing edge (power-good that never falls on a run-down) counts as much as an extra one
+  let extra = abs(edges - expected)
   echo "pg_edges_{$case} = $&edges"
   if extra > extra_all
     let extra_all = extra
