@@ -128,7 +128,8 @@ foreach case $caselist
   end
   let points = length(high)
   let steps = high[1,points-1] - high[0,points-2]
-  let edges = mean(abs(steps)) * (points - 1)
+  * the count is rebuilt from a mean, so it is rounded to a whole number before it is compared
+  let edges = floor(mean(abs(steps)) * (points - 1) + 0.5)
   * a missing edge (power-good that never falls on a run-down) counts as much as an extra one
   let extra = abs(edges - expected)
   echo "pg_edges_{$case} = $&edges"

@@ -360,6 +360,14 @@ CI over 30 minutes with the rail-fall rows
    half the time), and the fault runs only the rows' two 10 ns falls, still
    judged by railfall_vout_min.
 
+Edge count that read 1e-16
+   When the rail-fall bench began to count missing power-good edges as well
+   as extra ones (abs of the difference), CI failed railfall_pg_glitches
+   with 1.1e-16 edges at every corner: the count is rebuilt from a mean of
+   the steps and came out a rounding error off a whole number, which the
+   one-sided check had hidden. The count is now rounded before it is
+   compared.
+
 Run-down check that could not fail
    The rail-fall bench checked that the storage had run down with the
    rail's lowest value over the whole run, which includes the 0 V before
