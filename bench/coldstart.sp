@@ -61,7 +61,7 @@ while tick * 1u < tlimit + 0.5u
   let pg_now = v(pgood)[last]
   echo "coldstart: $&tick of at most 60 us, rail $&rail_now V, output $&out_now V, power-good $&pg_now V"
   if seen < 0.5
-    if pg_now > 0.65
+    if pg_now > 0.5 * out_now & pg_now > 0.1
       let seen = 1
       let tend = (tick + 3) * 1u
       if tend > tlimit
@@ -95,7 +95,9 @@ let vout_pg_lo = -1e30
 let tavg = tend - 0.5u
 meas tran pg_start find v(pgood) at=10n
 meas tran t_en when v(xtop.en)=0.65 rise=1
-meas tran t_pg when v(pgood)=0.65 rise=1
+* the pin swings from 0 to vout, and counts as high above half of vout and above 0.1 V
+let pg_over = v(pgood) - 0.5 * v(vout) - 0.1 * (v(vout) lt 0.2)
+meas tran t_pg when pg_over=0 rise=1
 meas tran vout_end avg v(vout) from=$&tavg to=$&tend
 meas tran t_out when v(vout)=0.95 rise=1
 if pg_start < -1e29

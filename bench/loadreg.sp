@@ -31,8 +31,8 @@ isense 0 sense 1u
 xsense sense 0 0 rppd w=0.5u l=40u
 
 * the latches have two states at the operating point, so newton is pointed at the one of the range
-.nodeset v(vout)=1 v(en)={vdd} v(pgood)={vdd} v(bok)={vdd} v(light)={lightrange} v(xldo.light_h)={lightrange ? vdd : 0}
-+ v(xldo.xa)={lightrange ? 0 : vdd} v(xldo.xb)={lightrange ? vdd : 0} v(xldo.ok)={vdd} v(xldo.okb)=0
+.nodeset v(vout)=1 v(en)={vdd} v(pgood)=1 v(bok)={vdd} v(light)={lightrange} v(xldo.light_h)={lightrange ? vdd : 0}
++ v(xldo.xa)={lightrange ? 0 : vdd} v(xldo.xb)={lightrange ? vdd : 0} v(xldo.ok)={vdd} v(xldo.okb)=0 v(xldo.held)={vdd} v(xldo.pgr)=0
 
 .control
 set num_threads=1

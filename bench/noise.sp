@@ -24,8 +24,8 @@ xload vout 0 cap_cmim w=258u l=258u
 rload vout 0 {rload}
 
 * the latches have two states at the operating point, so newton is pointed at the enabled heavy one
-.nodeset v(vout)=1 v(en)={vdd} v(pgood)={vdd} v(bok)={vdd} v(light)=0 v(xldo.light_h)=0
-+ v(xldo.xa)={vdd} v(xldo.xb)=0 v(xldo.ok)={vdd} v(xldo.okb)=0
+.nodeset v(vout)=1 v(en)={vdd} v(pgood)=1 v(bok)={vdd} v(light)=0 v(xldo.light_h)=0
++ v(xldo.xa)={vdd} v(xldo.xb)=0 v(xldo.ok)={vdd} v(xldo.okb)=0 v(xldo.held)={vdd} v(xldo.pgr)=0
 
 .control
 set num_threads=1

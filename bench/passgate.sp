@@ -22,9 +22,9 @@ xload vout 0 cap_cmim w=258u l=258u
 rload vout 0 {rload}
 
 * the latches have two states at the operating point, so newton is pointed at the enabled one
-.nodeset v(vout)=1 v(en)={vdd} v(pgood)={vdd} v(bok)={vdd} v(light)={lightrange ? 1 : 0}
+.nodeset v(vout)=1 v(en)={vdd} v(pgood)=1 v(bok)={vdd} v(light)={lightrange ? 1 : 0}
 + v(xldo.light_h)={lightrange ? vdd : 0} v(xldo.xa)={lightrange ? 0 : vdd}
-+ v(xldo.xb)={lightrange ? vdd : 0} v(xldo.ok)={vdd} v(xldo.okb)=0
++ v(xldo.xb)={lightrange ? vdd : 0} v(xldo.ok)={vdd} v(xldo.okb)=0 v(xldo.held)={vdd} v(xldo.pgr)=0
 
 .control
 set num_threads=1

@@ -120,8 +120,8 @@ foreach case $caselist
     quit 1
   end
 
-  * power-good counts as high above half the rail
-  let high = (v(pgood) gt (0.5 * v(vrect))) * (v(vrect) gt 0.1)
+  * the pin swings from 0 to vout, and counts as high above half of vout and above 0.1 V
+  let high = (v(pgood) gt (0.5 * v(vout))) * (v(pgood) gt 0.1)
   if vecmax(high) < 0.5
     echo "error: PGOOD never rose in case $case"
     quit 1
@@ -150,8 +150,10 @@ foreach case $caselist
   * falls: power-good up before the fall, the rail down to vlow, the output back in its band
   if tdown < tstop
     let before = -1e30
+    let before_out = -1e30
     meas tran before find v(pgood) at=$&tdown
-    if before < 0.5 * vhigh
+    meas tran before_out find v(vout) at=$&tdown
+    if before < 0.5 * before_out | before < 0.1
       echo "error: PGOOD not high when the rail fell in case $case"
       quit 1
     end

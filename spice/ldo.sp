@@ -11,45 +11,64 @@ XRD5 D4 VSS VSS rhigh w=2u l=352u
 XWFB FB VSS cap_cmim w=2.6u l=2.6u $ estimated wire load, 10 fF
 XCFF VOUT FB cap_cmim w=14u l=14u $ 0.3 pF, phase lead near the heavy crossover at divider-only load
 
-* output-good detector, trips near 0.94 V
+* output-good window on one 50 nA tail. the lower side reads good above about 0.94 V, the upper
+* side reads not too high below about 1.06 V; each compares two branches of the pair by width ratio
 XPCT CT IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=2u ng=1 $ 50 nA
 XPCA CA FB CT CT sg13_lv_pmos w=2u l=2u ng=1 $ weak inversion
 XPCB CB VREF CT CT sg13_lv_pmos w=4u l=2u ng=1 $ twice as wide, about 24 mV offset, so the output is good above 0.94 V
 * hysteresis, so the output is held good down to about 0.925 V. without it the dip at the hand-over to
 * the light range, just after the output turns good, drops power-good again
 XPCH CH VREF CT CT sg13_lv_pmos w=0.5u l=2u ng=1 $ an eighth more width on the reference side
-XPCS CB OKB CH CH sg13_hv_pmos w=1u l=0.4u ng=1 $ switch in a well on its source, on while the output is good
+XPCS CB OKB CH CH sg13_hv_pmos w=0.5u l=0.4u ng=1 $ switch in a well on its source, on while the output is good, minimum load on okb
 XNCA CA CA VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ long, low gain error
 XNCB CB CA VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-XNOK OKC CB VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ far stronger than the 50 nA load
+XPCU CU FB CT CT sg13_lv_pmos w=2u l=2u ng=1 $ twice the width of xpcv, so cu falls above 1.06 V
+XPCV CV VREF CT CT sg13_lv_pmos w=1u l=2u ng=1
+XNCV CV CV VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ as xnca
+XNCU CU CV VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+
+* okb falls only while both sides read good. the stack is small because cb and cu are charged by a
+* few tens of na, and okb carries no capacitor of its own, so that it rises within the reaction time
+XNOK OKD CB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 $ small gate, far stronger than the 50 nA load
+XNOU OKC CU OKD VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 $ small gate
 XNOKC OKB VOUT OKC VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ gate on vout keeps the detector low until the output is up
 XPOK OKB IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=2u ng=1 $ 50 nA
-XPOKE OKB EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ switch
-* okb must follow a fast rail edge up, or the power-good pin pulses high before the output exists
-XCOK OKB VRECT cap_cmim w=3.6u l=3.6u $ 20 fF
-XPOKI OK OKB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
-XNOKI OK OKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+XPOKE OKB EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ switch, also lifts okb with a fast rail edge while en is held low
+* ok's pull-up is starved, so that ok falls as soon as okb passes the nmos's threshold in its slow
+* rise. the pmos stays minimum, since its channel couples okb to a falling rail
+XPOKL OKS IB_EA VRECT VRECT sg13_hv_pmos w=1u l=2u ng=1 $ 0.1 uA, flows only while ok rises
+XPOKI OK OKB OKS VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
+XNOKI OK OKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ far stronger than the starved pull-up
 
-* power-good pin, enable and output good held for a few us. the delay outlasts the dip that the
+* output good held for a few us before power-good may rise. the delay outlasts the dip that the
 * hand-over to the light range can give at a 1.3 V rail, where the core's parking switch cannot
-* hold the light-range plates, so the pin does not pulse. the enable acts on the pin directly,
-* since a disabled regulator drops a loaded output by 2 mV/ns and okb takes tens of ns to follow
+* hold the light-range plates, so the pin does not pulse
 XPGI GI IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ about 25 nA
 XPGS GD OKB GI VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ switch
-XNGR GD OKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast reset
+XNGR GD OKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum, still resets gd within 0.1 us
 XCGD GD VSS cap_cmim w=18u l=18u $ 0.48 pF, about 6 us at fast and 12 us at tt to the inverter's threshold
 XPGB GDB GD VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ weak, a low threshold at any rail
 XNGB GDB GD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* gdb and enl must follow a fast rail edge up, or the pin's pull-up stack conducts
+* gdb must follow a fast rail edge up, or held output-good pulses high
 XCGB GDB VRECT cap_cmim w=3.6u l=3.6u $ 20 fF
-XPENL ENL EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
-XNENL ENL EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
-XCEL ENL VRECT cap_cmim w=3.6u l=3.6u $ 20 fF
-XPPG1 PGA GDB VRECT VRECT sg13_hv_pmos w=1u l=0.4u ng=1 $ doubled for the series stack
-XPPG2 PGOOD ENL PGA VRECT sg13_hv_pmos w=1u l=0.4u ng=1
-XNPG1 PGOOD GDB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
-XNPG2 PGOOD ENL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
-XCPG PGOOD VSS cap_cmim w=5u l=5u $ 38 fF, holds the pin low on a fast rail edge
+XPHD HELD GDB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
+XNHD HELD GDB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+
+* power-good request, low only while the enable, the held and the present output-good are all high.
+* okb reaches the pin through ok alone, not through the hold, so that the pin falls within the
+* reaction time of the detector, and the enable acts directly, since a disabled regulator drops a
+* loaded output by 2 mV/ns
+XPRE PGR EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
+XPRH PGR HELD VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
+XPRO PGR OK VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
+XNRE PGR EN NR1 VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 $ tripled for the series stack
+XNRH NR1 HELD NR2 VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
+XNRO NR2 OK VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
+
+* power-good pin in the output's domain, 0 to VOUT, so that it cannot be high while the output is
+* absent. thick-oxide gates take the request's full rail swing
+XPPG PGOOD PGR VOUT VOUT sg13_hv_pmos w=1u l=0.4u ng=1 $ off while pgr is above vout
+XNPG PGOOD PGR VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ on from half a volt on the request
 
 * light level shifter, vout domain to vrect domain
 XPLI LIGHTB LIGHT VOUT VOUT sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum
