@@ -274,6 +274,29 @@ Bias-ready flag 0.5 us ahead of the amplifier's bias
    node's capacitor went from 100 to 250 fF, which delays BOK by about the
    same: 34 ns at tt, 0 at slow and 47 ns at fast.
 
+Power-good high onto a released short
+   The output-good detector had a lower threshold only, so after a
+   released short power-good rose once its hold had run, with VOUT at 1.6
+   to 3.0 V (design review DR47). The detector became a window: a second
+   pair of branches on its 50 nA tail reads VOUT below about 1.06 V, and
+   the pull-down of okb runs through both sides. The overload bench then
+   kept power-good low through every release (VOUT within 0.90 to 1.09 V
+   while it is high, tt, slow and fast at 1.8 and 3.0 V, extracted core).
+
+Power-good 0.5 us late on a short at slow
+   The first window fed okb straight to the pin's logic, without its 20 fF
+   rail capacitor, and reacted in 0.28 us at tt on a 3.0 V rail. Its
+   inverter was then given a long PMOS for a lower threshold, and at slow
+   the pin fell 0.5 us after the short: the 1 um2 channel of that PMOS
+   coupled okb to the rail, which dips by 0.85 V while the output is
+   shorted, and pulled it to -0.27 V before the 50 nA could raise it. The
+   PMOS went back to minimum, the other gates on okb were made minimum
+   (0.27 us at slow), and the inverter's pull-up was starved to 0.1 uA so
+   that it trips at an NMOS threshold: 0.08 to 0.24 us on a short and 0.24
+   to 0.29 us on a three-times overload over the corners (overload bench,
+   extracted core). The 0.2 us aim is missed by the overloads, whose
+   output sags slowly past the detector's held threshold of about 0.925 V.
+
 Benches
 -------
 
