@@ -124,8 +124,15 @@ set wide_nets {VRECT VSS VOUT}
 set shielded {FBIN VREF FR FL CX CY}
 
 # the damping network's inner nodes must couple to the rail, not to ground, so their tracks
-# and spines go outside the rail's
-set rail_side {GD GH NH}
+# and spines go outside the rail's. the pass gate goes there too, next to the rail: beside the
+# bias lines its wiring held it back on a fast rail rise, and the pass device opened
+set rail_side {GATE GD GH NH}
+
+# the pass gate's spine and tracks also run over a metal2 strip on the rail, which takes the
+# coupling to the substrate that the long lines would otherwise have. in each channel its track
+# goes first, to keep the climbs from the rows short, with a rail-tied track above it
+set rail_floor {GATE}
+set floor_margin 0.4
 
 # geometry in um
 set gap 2.5
@@ -208,6 +215,19 @@ proc with_shields {nets} {
         }
     }
     return $order
+}
+
+proc floor_first {order} {
+    global rail_floor
+    set first {}
+    foreach net $rail_floor {
+        set at [lsearch -exact $order $net]
+        if {$at >= 0} {
+            set order [lreplace $order $at $at]
+            lappend first $net rail_shield
+        }
+    }
+    return [concat $first $order]
 }
 
 proc dropped {row_name net direction} {
@@ -489,9 +509,15 @@ if {[catch {
         }
         set ty [expr {$top + $channel_margin}]
         set shield_ys($row_index) {}
-        foreach net [with_shields [rail_last $nets]] {
+        set rail_shield_ys($row_index) {}
+        foreach net [floor_first [with_shields [rail_last $nets]]] {
             if {$net eq "shield"} {
                 lappend shield_ys($row_index) [expr {$ty + $track_width / 2.0}]
+                set ty [expr {$ty + $track_width + $track_space}]
+                continue
+            }
+            if {$net eq "rail_shield"} {
+                lappend rail_shield_ys($row_index) [expr {$ty + $track_width / 2.0}]
                 set ty [expr {$ty + $track_width + $track_space}]
                 continue
             }
@@ -609,6 +635,10 @@ if {[catch {
             set w $track_w($r,$net)
         }
         rect m4 $x0 [expr {$yt - $w / 2.0}] $x1 [expr {$yt + $w / 2.0}]
+        if {[lsearch -exact $rail_floor $net] >= 0} {
+            rect m2 [expr {$x0 - $floor_margin}] [expr {$yt - $w / 2.0 - $floor_margin}] \
+                [expr {$x1 + $floor_margin}] [expr {$yt + $w / 2.0 + $floor_margin}]
+        }
         if {![info exists labelled($net)] && [lsearch -exact $ports $net] < 0} {
             # inner nets keep their schematic names in the extracted netlist for the benches' probes
             label $net c metal4
@@ -638,6 +668,12 @@ if {[catch {
         if {[info exists track($r,VSS)]} {
             lappend ground_ys $track($r,VSS)
         }
+        foreach ys $rail_shield_ys($r) {
+            rect m4 [expr {$spine(VRECT) - [width_of VRECT] / 2.0}] [expr {$ys - $half}] \
+                $row_right($r) [expr {$ys + $half}]
+            square via3 $spine(VRECT) $ys 0.1
+            lappend spine_ys(VRECT) $ys
+        }
     }
     foreach xs $shield_xs {
         rect m3 [expr {$xs - $track_width / 2.0}] $y_bottom [expr {$xs + $track_width / 2.0}] \
@@ -661,6 +697,20 @@ if {[catch {
                 [snap [expr {$spine($net) + $half}]]um [expr {$y_bottom + 1.0}]um
             label $net c metal3
             port make
+        }
+    }
+
+    # rail floors under the spines, joined to the rail's spine beside them
+    foreach net $rail_floor {
+        set half [expr {[width_of $net] / 2.0}]
+        set ys [lsort -real $spine_ys($net)]
+        set ylo [expr {[lindex $ys 0] - 1.0 - $floor_margin}]
+        set yhi [expr {[lindex $ys end] + 1.0 + $floor_margin}]
+        set rail_half [expr {[width_of VRECT] / 2.0}]
+        rect m2 [expr {$spine($net) - $half - $floor_margin}] $ylo \
+            [expr {$spine(VRECT) + $rail_half}] $yhi
+        for {set yv [expr {$ylo + 0.5}]} {$yv < $yhi - 0.4} {set yv [expr {$yv + 5.0}]} {
+            square via2 $spine(VRECT) $yv 0.1
         }
     }
 
