@@ -1,6 +1,6 @@
 .subckt ldo VRECT VSS VOUT FB FBIN VREF IB_EA EN LIGHT PGOOD
 
-XCORE VRECT VSS VOUT FBIN VREF IB_EA EN LIGHT_H ldo_core
+XCORE VRECT VSS VOUT FBIN VREF IB_EA RELEASE LIGHT_H ldo_core
 
 * feedback divider, five equal units
 XRD1 VOUT D1 VSS rhigh w=2u l=352u $ 250 kohm, 2 um wide for matching
@@ -61,21 +61,41 @@ XNLBC XB VOUT LB VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XPXA XA XB VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ weak latch, loses to the pull-downs at 3 V
 XPXB XB XA VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1
 
-* start-up override, light only after enable and output good
+* start-up override, light only after enable and output good for the hold
 XPL1 NL XB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
 XPL2 NL EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
-XPL3 NL OK VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XPL3 NL HELD VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
 XNL1 NL XB NL1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ doubled for the series stack
 XNL2 NL1 EN NL2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XNL3 NL2 OK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XNL3 NL2 HELD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPLH LIGHT_H NL VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
 XNLH LIGHT_H NL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* bleeder, heavy only and after the same release
-XPH1 NH XA VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
+* held output-good
+XPHD HELD GDB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
+XNHD HELD GDB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+
+* bias timer. the core's bias lines charge for several us from the moment the reference runs, and a
+* pass device released before then overshoots, so the core is enabled only once this copy of their
+* charge has passed an inverter's threshold. it starts with the reference, not with the enable,
+* and adds no delay to an enable that comes later
+XPTM TIMER IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ about 25 nA
+XCTM TIMER VSS cap_cmim w=14u l=14u $ 0.29 pF, threshold near 7 us after the reference at slow
+XPRT RELEASEB TIMER VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ weak, a low threshold at any rail
+XPRE RELEASEB EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
+XNRT RELEASEB TIMER NRT VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ doubled for the series stack
+XNRE NRT EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* releaseb must follow a fast rail edge up, or the core's enable pulses high
+XCRB RELEASEB VRECT cap_cmim w=3.6u l=3.6u $ 20 fF
+XPRL RELEASE RELEASEB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
+XNRL RELEASE RELEASEB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+
+* bleeder, whenever the core runs heavy once the output is good. it also loads the start-up's
+* forced heavy range, which rings at divider-only load and hands a swinging output to the light range
+XPH1 NH NL VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
 XPH2 NH EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
 XPH3 NH OK VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
-XNH1 NH XA NH1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ doubled for the series stack
+XNH1 NH NL NH1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ doubled for the series stack
 XNH2 NH1 EN NH2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XNH3 NH2 OK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPHB BLEED NH VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
