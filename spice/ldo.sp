@@ -79,8 +79,10 @@ XNHD HELD GDB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
 * pass device released before then overshoots, so the core is enabled only once this copy of their
 * charge has passed an inverter's threshold. it starts with the reference, not with the enable,
 * and adds no delay to an enable that comes later
-XPTM TIMER IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ about 25 nA
-XCTM TIMER VSS cap_cmim w=14u l=14u $ 0.29 pF, threshold near 7 us after the reference at slow
+XPTM TIMER IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ about 25 nA, 50 nA with the boost
+XCTM TIMER VSS cap_cmim w=14u l=14u $ 0.29 pF, threshold near 4 us after the reference at slow
+XPTI TIMERB TIMER VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ weak, a low threshold at any rail
+XNTI TIMERB TIMER VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum, single, so the boost ends before the release
 XPRT RELEASEB TIMER VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ weak, a low threshold at any rail
 XPRE RELEASEB EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
 XNRT RELEASEB TIMER NRT VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ doubled for the series stack
@@ -89,6 +91,14 @@ XNRE NRT EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XCRB RELEASEB VRECT cap_cmim w=3.6u l=3.6u $ 20 fF
 XPRL RELEASE RELEASEB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
 XNRL RELEASE RELEASEB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+
+* bias boost until the timer expires. half of the core's reference current is copied back onto
+* ib_ea, which doubles every bias current of the core and the timer's, so the bias lines are up in
+* half the time. the loop gain of one half leaves the copy stable, and it dies with the reference
+XPBM BOOST IB_EA VRECT VRECT sg13_hv_pmos w=1u l=2u ng=1 $ half of the core's xpb
+XNBD BOOST BOOST BOOSTS VSS sg13_hv_nmos w=1u l=4u ng=1 $ long for mirror accuracy
+XNBK IB_EA BOOST BOOSTS VSS sg13_hv_nmos w=1u l=4u ng=1 $ matches xnbd
+XNBW BOOSTS TIMERB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ switch, drops a few mV at 0.4 uA
 
 * bleeder, whenever the core runs heavy once the output is good. it also loads the start-up's
 * forced heavy range, which rings at divider-only load and hands a swinging output to the light range
