@@ -70,6 +70,11 @@ foreach case $caselist
     echo "error: PGOOD never rose in case $case"
     quit 1
   end
+  let pin = v(pgood)[length(time) - 1]
+  if pin < 0.5
+    echo "error: transient stopped at $&trip s in case $case"
+    quit 1
+  end
   let tend = trip + thold
   delete all
   stop when time > $&tend
