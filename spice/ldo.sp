@@ -82,11 +82,13 @@ XNHD HELD GDB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
 XPTM TIMER IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ about 25 nA, 50 nA with the boost
 XCTM TIMER VSS cap_cmim w=14u l=14u $ 0.29 pF, threshold near 4 us after the reference at slow
 XPTI TIMERB TIMER VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ weak, a low threshold at any rail
-XNTI TIMERB TIMER VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum, single, so the boost ends before the release
-XPRT RELEASEB TIMER VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ weak, a low threshold at any rail
-XPRE RELEASEB EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
-XNRT RELEASEB TIMER NRT VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ doubled for the series stack
-XNRE NRT EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XNTI TIMERB TIMER VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+XPTR READY TIMERB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
+XNTR READY TIMERB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+XPRR RELEASEB READY VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
+XPRE RELEASEB EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XNRR RELEASEB READY NRR VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ doubled for the series stack
+XNRE NRR EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * releaseb must follow a fast rail edge up, or the core's enable pulses high
 XCRB RELEASEB VRECT cap_cmim w=3.6u l=3.6u $ 20 fF
 XPRL RELEASE RELEASEB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
@@ -94,11 +96,14 @@ XNRL RELEASE RELEASEB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
 
 * bias boost until the timer expires. half of the core's reference current is copied back onto
 * ib_ea, which doubles every bias current of the core and the timer's, so the bias lines are up in
-* half the time. the loop gain of one half leaves the copy stable, and it dies with the reference
-XPBM BOOST IB_EA VRECT VRECT sg13_hv_pmos w=1u l=2u ng=1 $ half of the core's xpb
-XNBD BOOST BOOST BOOSTS VSS sg13_hv_nmos w=1u l=4u ng=1 $ long for mirror accuracy
-XNBK IB_EA BOOST BOOSTS VSS sg13_hv_nmos w=1u l=4u ng=1 $ matches xnbd
-XNBW BOOSTS TIMERB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ switch, drops a few mV at 0.4 uA
+* half the time. the loop gain of one half leaves the copy stable, and it dies with the reference.
+* the switch sits in the copy's own branch, since a switch at the mirror's sources leaves a path
+* from the copy into ib_ea that steals part of the core's reference once the boost is off
+XPBM BOOSTP IB_EA VRECT VRECT sg13_hv_pmos w=1u l=2u ng=1 $ half of the core's xpb
+XPBW BOOST READY BOOSTP VRECT sg13_hv_pmos w=1u l=0.4u ng=1 $ switch
+XNBD BOOST BOOST VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ long for mirror accuracy
+XNBK IB_EA BOOST VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ matches xnbd
+XNBP BOOST READY VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum, holds the copy off
 
 * bleeder, whenever the core runs heavy once the output is good. it also loads the start-up's
 * forced heavy range, which rings at divider-only load and hands a swinging output to the light range
