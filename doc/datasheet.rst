@@ -73,7 +73,7 @@ Pins
      - 0 or VOUT
      - Power-good, driven from VOUT by a thick-oxide inverter, so that it
        cannot be high while VOUT is absent. High while the enable is high
-       and VOUT has stayed inside the window of about 0.94 to 1.06 V for the
+       and VOUT has stayed inside the window of about 0.94 to 1.08 V for the
        hold time (7 us at fast to 19 us at slow). Low within the reaction
        time when VOUT leaves 0.9 to 1.1 V, and at once when the enable
        falls. It counts as high above half of VOUT. The regulator's enable
