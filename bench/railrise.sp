@@ -3,7 +3,7 @@ railrise: output and power-good while the harvested rail steps up from a regulat
 .include lib/lightdrv.sp
 
 .option trtol=1 chgtol=1e-15
-.param lightrange=0 rload=50k vlow=1.4 vhigh=3.0 tstep=40u trise=10n
+.param lightrange=0 rload=50k vlow=1.4 vhigh=3.0 tstep=50u trise=10n
 
 * rail: up to vlow at 1 us, then a step to vhigh at tstep, through 50 ohm onto the storage
 vdd src 0 pwl(0 0 1u 0 1.01u {vlow} {tstep} {vlow} {tstep + trise} {vhigh})
@@ -34,10 +34,10 @@ set caselist = ( rise10n_light rise1u_light rise10n_heavy rise1u_heavy )
 compose c_light values 1 1 0 0
 compose c_rload values 1meg 1meg 50k 50k
 compose c_trise values 10n 1u 10n 1u
-compose c_tstop values 70u 71u 70u 71u
+compose c_tstop values 80u 81u 80u 81u
 
-* power-good rises by 30 us at slow; the step waits for it with room to spare
-let tstep = 40u
+* power-good rises 35 us into the light range's power-up at slow; the step waits for it with room to spare
+let tstep = 50u
 let vhigh = 3.0
 * a 50 ns ceiling on the time step gave the 10 ns light rise within 0.1 mV of a 5 ns one, in a third of the time
 let ceiling = 50n
