@@ -79,8 +79,8 @@ XNHD HELD GDB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
 * pass device released before then overshoots, so the core is enabled only once this copy of their
 * charge has passed an inverter's threshold. it starts with the reference, not with the enable,
 * and adds no delay to an enable that comes later
-XPTM TIMER IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ about 25 nA, 50 nA with the boost
-XCTM TIMER VSS cap_cmim w=14u l=14u $ 0.29 pF, threshold near 4 us after the reference at slow
+XPTM TIMER IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ about 25 nA, 42 nA with the boost
+XCTM TIMER VSS cap_cmim w=14u l=14u $ 0.29 pF, threshold near 4.5 us after the reference at slow
 XPTI TIMERB TIMER VRECT VRECT sg13_hv_pmos w=0.5u l=4u ng=1 $ weak, a low threshold at any rail
 XNTI TIMERB TIMER VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
 XPTR READY TIMERB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
@@ -94,12 +94,13 @@ XCRB RELEASEB VRECT cap_cmim w=3.6u l=3.6u $ 20 fF
 XPRL RELEASE RELEASEB VRECT VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum
 XNRL RELEASE RELEASEB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
 
-* bias boost until the timer expires. half of the core's reference current is copied back onto
-* ib_ea, which doubles every bias current of the core and the timer's, so the bias lines are up in
-* half the time. the loop gain of one half leaves the copy stable, and it dies with the reference.
-* the switch sits in the copy's own branch, since a switch at the mirror's sources leaves a path
-* from the copy into ib_ea that steals part of the core's reference once the boost is off
-XPBM BOOSTP IB_EA VRECT VRECT sg13_hv_pmos w=1u l=2u ng=1 $ half of the core's xpb
+* bias boost until the timer expires. 0.4 of the core's reference current is copied back onto ib_ea,
+* which raises every bias current of the core and the timer's by two thirds, so the wait is 40%
+* shorter. the copy also multiplies the reference's start-up overshoot, which sets its size: at one
+* half a 10 ns step to 3.0 V drove the sinks' gate line to 1.33 V at slow, against 1.15 V at 0.4. the
+* switch sits in the copy's own branch, since a switch at the mirror's sources leaves a path from the
+* copy into ib_ea that steals part of the core's reference once the boost is off
+XPBM BOOSTP IB_EA VRECT VRECT sg13_hv_pmos w=0.8u l=2u ng=1 $ 0.4 of the core's xpb, loop gain 0.4
 XPBW BOOST READY BOOSTP VRECT sg13_hv_pmos w=1u l=0.4u ng=1 $ switch
 XNBD BOOST BOOST VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ long for mirror accuracy
 XNBK IB_EA BOOST VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ matches xnbd
