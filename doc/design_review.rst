@@ -635,3 +635,133 @@ rejection at 1 MHz within 1.6 dB of the extracted core at every corner,
 where DR37 found 7.7 to 12.8 dB; the record does not show how much of that
 the new capacitors on the bias lines account for, so DR37 stays with the
 work on the model.
+
+Review of the safe supervisor
+-----------------------------
+
+The supervisor as landed was read as netlists and benches and run again by
+other methods on the extracted core at every corner: the earlier stress
+cases, further rail and load events, the loop broken at the pass gate and at
+FB by double injection, full-range load steps, the reference's start-up
+alone, the model at held-out points, and a clean clone's CI beside those
+simulations. Every in-range rail fall, run-down, bounce, dip, burst and crawl
+was sound. Rows that say "open" name the work that takes them: the output's
+safety after overloads with the core's redraw, the budgets over the rail and
+mismatch with the schematic as drawn and the cost of CI, and the model with
+the drawn periphery.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR47
+     - A 10 us short of VOUT on a held-up rail, released: about 12 us
+       later power-good rose whatever VOUT was, with VOUT at 1.6 to 3.0 V,
+       and stayed high for 11 to 190 us (light range, 3.0 V rail: 2.95 V
+       with power-good high at tt). The output-good detector had a lower
+       threshold only.
+     - major
+     - A window on the output on the detector's own 50 nA tail: a second
+       pair of branches reads not too high below about 1.08 V, and both
+       sides must read good before the hold starts. The overshoot itself
+       stays with the overload work.
+     - overload bench, own rows window_vout_min, window_vout_max at every
+       corner at 1.8 and 3.0 V
+   * - DR48
+     - Rail step from 1.4 to 3.0 V through 50 ohm in 10 ns, light range,
+       1 uA, extracted core: VOUT 1.103 V with power-good high, 10 us back
+       into 0.96 to 1.04 V. The drawn pass gate carried 97 fF of wiring to
+       nets that do not follow the rail, so its source-gate voltage jumped
+       from 0.475 to 0.72 V for 60 ns.
+     - major, in-range event
+     - The pass gate is routed beside the rail: first in each channel
+       under a rail-tied track, its spine beside the rail's, over a metal2
+       floor on the rail. Its coupling to other nets fell to about 37 fF.
+       A gate-to-rail capacitor met the 1.05 V aim but cost 20 mV of droop
+       and 5 degrees of phase margin, and was not kept.
+     - railrise bench, own rows railrise_vout_min, railrise_vout_max,
+       railrise_recover, railrise_pg_edges at every corner; the 1.05 V aim
+       is missed by 7 to 13 mV (listed)
+   * - DR49
+     - Power-up onto a 1.4 V rail in the light range at slow: the hand-over
+       from the start-up's heavy range came while the core's bias lines
+       still charged. VOUT peaked at 1.053 V, then sagged to 0.927 to
+       0.947 V with a power-good pulse (extracted core); on the schematic
+       VOUT went to the rail with power-good high for about 30 us.
+     - major
+     - The core is enabled only once a timer, a copy of the bias lines'
+       charge from the reference's current, has run; until then a copy of
+       0.4 of the core's reference current is fed back onto IB_EA, so the
+       bias lines charge faster. The range is handed over on the held
+       output-good, and the bleeder loads the forced heavy range.
+     - powerup bench, own rows powerup_vout_min, powerup_vout_max,
+       powerup_pg_edges at every corner, at 1.4 and 3.0 V
+   * - DR50
+     - Power-good fell 0.2 to 1.0 us after VOUT left 0.9 V. The pin waited
+       for the hold capacitor to discharge, okb rose at 50 nA into 20 fF to
+       the rail, and a rail dip coupled okb below ground first.
+     - major outside the load ranges
+     - okb reaches the pin through one inverter, not through the hold; its
+       rail capacitor is gone and its gates are small; that inverter's
+       pull-up is starved to 0.1 uA, which flows only while ok rises, so it
+       trips at an NMOS threshold. No bias current was added.
+     - overload bench, own row pg_reaction (0.5 us; the 0.2 us aim is a
+       stretch row, missed by slow sags)
+   * - DR51
+     - The power-good pin swung to VRECT, up to 3.0 V, while the logic
+       that reads it runs from VOUT on thin oxide.
+     - integration
+     - The pin is driven from VOUT by a thick-oxide inverter whose gates
+       take the request's VRECT swing, so it swings 0 to VOUT and cannot be
+       high while VOUT is absent. Every bench reads the pin against VOUT.
+     - overload, railfall and the new power-up and rail-rise benches;
+       datasheet pin table
+   * - DR52
+     - Light range's idle current 4.57 uA at tt with a 3.0 V rail, against
+       3.83 uA at 1.8 V and the 4 uA limit.
+     - budget over the operating range
+     - Open, with the work on budgets over the rail. The window adds no
+       idle current: 3.828 and 4.567 uA (iq bench, tt, extracted core).
+     - iq bench at 1.8 and 3.0 V
+   * - DR53
+     - The power-good comparator's rising threshold is judged without
+       mismatch; an estimate from the kit's matching coefficients puts it
+       at about 1.355 V at 3 sigma.
+     - likely miss at 3 sigma
+     - Open, with the work on budgets over mismatch.
+     - pgood bench (nominal only so far)
+   * - DR54
+     - The folding sinks XNHL/XNHR and XNSL/XNSR are drawn as two
+       half-width devices each, which carry 33% and 7% less current than
+       the one-finger schematic; the model leaves out XCBH.
+     - figure error
+     - Open, with the work on the schematic as drawn.
+     - not yet covered
+   * - DR55
+     - The loop bench's replica on FB lacks the 62 fF of drawn wiring on
+       FBIN, so it reads 1.64 to 2.51 degrees above double injection in
+       the heavy range.
+     - figure error
+     - Open, with the core's redraw, which takes FB's load from the
+       extraction.
+     - runs/loop_crosscheck.txt
+   * - DR56
+     - A clean clone's CI beside other simulations failed (chain out of
+       time at every corner); alone it took 32.4 minutes and 186
+       CPU-minutes, 40% of its simulation in ldo_dc's mismatch transients.
+     - CI passes only on an idle 8-core machine
+     - Open, with the work on the cost of CI. Each landing gives its CI's
+       wall and CPU time.
+     - CI
+   * - DR57
+     - The psrr and noise benches find their operating point only through
+       ngspice's transient fallback.
+     - figure at risk
+     - Open, with the work on operating points; the AC benches' nodesets
+       now also name the new power-good nodes.
+     - psrr, noise benches
