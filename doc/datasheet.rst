@@ -7,8 +7,10 @@ and regulates the stored rail (VRECT, 1.4 to 3.0 V) to a 1.0 V logic supply
 (VOUT) without an external output capacitor. The regulator has a light range
 for up to 20 uA at 3.8 uA of quiescent current and a heavy range for up to
 200 uA. A power-good comparator enables the regulator once the rail passes
-1.317 V and disables it below 1.174 V, and the PGOOD pin rises once the
-output has been good for several microseconds after that.
+1.317 V and disables it below 1.174 V. The PGOOD pin, in the output's domain,
+rises once the output has stayed inside its window for several microseconds
+after that, and falls within a few hundred nanoseconds when the output leaves
+it.
 
 The IP contains five blocks: a four-stage cross-coupled differential-drive
 rectifier (rect), a beta-multiplier current reference with its own start-up
@@ -73,7 +75,7 @@ Pins
      - 0 or VOUT
      - Power-good, driven from VOUT by a thick-oxide inverter, so that it
        cannot be high while VOUT is absent. High while the enable is high
-       and VOUT has stayed inside the window of about 0.94 to 1.08 V for the
+       and VOUT has stayed inside the window of about 0.94 to 1.07 V for the
        hold time (7 us at fast to 19 us at slow). Low within the reaction
        time when VOUT leaves 0.9 to 1.1 V, and at once when the enable
        falls. It counts as high above half of VOUT. The regulator's enable
@@ -162,14 +164,14 @@ from ``make model-record`` (runs/model.txt).
      - 57.9
      -
      - schematic
-   * - Power-good rising threshold (V)
-     - rail step to 1.8 V
+   * - Enable rising threshold (V)
+     - rail ramp, EN of the comparator
      - 1.313
      - 1.317
      - 1.320
      - schematic
-   * - Power-good hysteresis (V)
-     -
+   * - Enable hysteresis (V)
+     - rail ramp, EN of the comparator
      - 0.135
      - 0.142
      -
@@ -185,6 +187,31 @@ from ``make model-record`` (runs/model.txt).
      - 0.919
      -
      - 1.028
+     - extracted core
+   * - Output while PGOOD is high (V)
+     - 10 us short of VOUT and 10 us at three times the range's maximum,
+       released, 1.8 and 3.0 V, outside the reaction time
+     - {WMIN}
+     -
+     - {WMAX}
+     - extracted core
+   * - PGOOD reaction (us)
+     - from VOUT leaving 0.9 to 1.1 V to PGOOD low, same cases
+     -
+     -
+     - {REACT}
+     - extracted core
+   * - Output while PGOOD is high (V)
+     - rail steps from 1.4 to 3.0 V in 10 ns and 1 us
+     - {RRMIN}
+     -
+     - {RRMAX}
+     - extracted core
+   * - Output while PGOOD is high (V)
+     - power-ups onto 1.4 and 3.0 V in 10 ns and at 1 V/us
+     - {PUMIN}
+     -
+     - {PUMAX}
      - extracted core
    * - Output back within 0.96 to 1.04 V after a fall (us)
      - from the rail settling at 1.4 V
@@ -320,8 +347,16 @@ the first ramp is fast. After a rail step to 1.8 V the output reaches 0.95 V
 within 8.3 us at every corner.
 
 The PGOOD pin rises only once EN is high and an output-good detector on the
-feedback divider has seen VOUT above about 0.94 V for its hold time, and falls
-with EN at once. The hold time is a 25 nA current charging 0.48 pF:
+feedback divider has seen VOUT inside its window for its hold time. The
+window runs from 0.937 to 1.068 V at tt (0.928 to 0.944 V and 1.064 to
+1.070 V over the corners; the window bench, which pushes VOUT up and pulls
+it down slowly, extracted core). The pin falls with EN at once, and within
+the reaction time when VOUT leaves 0.9 to 1.1 V, through one inverter that
+bypasses the hold. The window's two sides share the detector's 50 nA tail
+and compare its branches by width ratio. The
+pin is driven from VOUT by a thick-oxide inverter whose gates take the
+VRECT-domain request, so it swings 0 to VOUT and is low while VOUT is absent.
+The hold time is a 25 nA current charging 0.48 pF:
 7.3 us at fast, 11.5 us at tt and 19.1 us at slow in the cold start below,
 from the output reaching 0.95 V to the pin.
 From an empty storage the enable rises at 18.4, 23.1 and 15.0 us, the output
@@ -370,12 +405,12 @@ Power-good recipe
 * Keep the logic in the light range, or below 20 uA, until PGOOD is high;
   change range only while it is high, and apply loads above 20 uA at least
   1 us after LIGHT falls.
+* Read PGOOD with logic supplied from VOUT. The pin swings 0 to VOUT.
 * On the fall of PGOOD, stop at once: it falls before VOUT leaves 0.9 V for
-  storage run-downs up to 200 uA and rail falls down to 1.4 V, but for a
-  heavier drain or a fall below the operating range VOUT may already be
-  below 0.9 V (see above).
-* After PGOOD falls, wait for its next rise; it does not rise again while
-  VOUT is below 0.9 V.
+  storage run-downs up to 200 uA and rail falls down to 1.4 V, and at most
+  {REACT} us after VOUT leaves 0.9 to 1.1 V on a short or an overload.
+* After PGOOD falls, wait for its next rise; it does not rise again until
+  VOUT has been back inside its window for the hold time.
 
 Storage, match and reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -496,9 +531,13 @@ with their figures.
   and 3.42 V, schematic). The input overvoltage clamp that would hold it is
   later work, as is a 2.45 GHz match.
 * After a 10 us short of VOUT on a rail held up by a bench supply, the output
-  overshoots to the rail before it recovers (design review DR28). A current
-  limit on the pass device cured it, but its own loop oscillated (DR30), so
-  it is not in the design.
+  overshoots to the rail before it recovers (design review DR28). PGOOD
+  stays low through the overshoot. A current limit on the pass device cured
+  it, but its own loop oscillated (DR30), so it is not in the design.
+* The aims of VOUT within 0.95 to 1.05 V whenever PGOOD is high through
+  shorts and overloads, of a 0.2 us reaction, and of at most 1.05 V on a
+  10 ns rail rise are missed (figures in signoff/pending); the rows' band
+  of 0.9 to 1.1 V and the 0.5 us reaction are met.
 * At ff and 70 C a few core devices sit in triode or keep less than the
   50 mV of saturation margin the core is budgeted for, while every binding
   row still holds (design review DR29).

@@ -667,7 +667,7 @@ the drawn periphery.
        threshold only.
      - major
      - A window on the output on the detector's own 50 nA tail: a second
-       pair of branches reads not too high below about 1.08 V, and both
+       pair of branches reads not too high below about 1.07 V, and both
        sides must read good before the hold starts. The overshoot itself
        stays with the overload work.
      - overload bench, own rows window_vout_min, window_vout_max at every

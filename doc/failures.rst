@@ -278,7 +278,7 @@ Power-good high onto a released short
    The output-good detector had a lower threshold only, so after a
    released short power-good rose once its hold had run, with VOUT at 1.6
    to 3.0 V (design review DR47). The detector became a window: a second
-   pair of branches on its 50 nA tail reads VOUT below about 1.08 V, and
+   pair of branches on its 50 nA tail reads VOUT below about 1.07 V, and
    the pull-down of okb runs through both sides. The overload bench then
    kept power-good low through every release (VOUT within 0.90 to 1.09 V
    while it is high, tt, slow and fast at 1.8 and 3.0 V, extracted core).

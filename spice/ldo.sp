@@ -12,9 +12,9 @@ XWFB FB VSS cap_cmim w=2.6u l=2.6u $ estimated wire load, 10 fF
 XCFF VOUT FB cap_cmim w=14u l=14u $ 0.3 pF, phase lead near the heavy crossover at divider-only load
 
 * output-good window on one 50 nA tail. the lower side reads good above about 0.94 V, the upper
-* side reads not too high below about 1.08 V; each compares two branches of the pair by width ratio.
+* side reads not too high below about 1.07 V; each compares two branches of the pair by width ratio.
 * the upper threshold sits above the 1.06 V that a 10 ns rail step from 1.4 to 3.0 V gives in the
-* light range, and moves with temperature from about 1.07 V at 0 C to 1.09 V at 70 C
+* light range
 XPCT CT IB_EA VRECT VRECT sg13_hv_pmos w=0.5u l=2u ng=1 $ 50 nA
 XPCA CA FB CT CT sg13_lv_pmos w=2u l=2u ng=1 $ weak inversion
 XPCB CB VREF CT CT sg13_lv_pmos w=4u l=2u ng=1 $ twice as wide, about 24 mV offset, so the output is good above 0.94 V
@@ -24,7 +24,7 @@ XPCH CH VREF CT CT sg13_lv_pmos w=0.5u l=2u ng=1 $ an eighth more width on the r
 XPCS CB OKB CH CH sg13_hv_pmos w=0.5u l=0.4u ng=1 $ switch in a well on its source, on while the output is good, minimum load on okb
 XNCA CA CA VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ long, low gain error
 XNCB CB CA VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-XPCU CU FB CT CT sg13_lv_pmos w=2.5u l=2u ng=1 $ 2.5 times the width of xpcv, so cu falls above about 1.08 V
+XPCU CU FB CT CT sg13_lv_pmos w=2.5u l=2u ng=1 $ 2.5 times the width of xpcv, so cu falls above about 1.07 V
 XPCV CV VREF CT CT sg13_lv_pmos w=1u l=2u ng=1
 XNCV CV CV VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ as xnca
 XNCU CU CV VSS VSS sg13_lv_nmos w=1u l=4u ng=1
