@@ -388,13 +388,15 @@ extracted core, at every corner:
   rises once, with VOUT in its band.
 
 Slower and harder cases (``make railfall-stress``, runs/railfall_stress.txt,
-extracted core): falls in 100 ns and 1 ms keep VOUT within 0.919 and
-1.019 V; the storage running down at 600 uA, three times the heavy range's
-maximum, leaves VOUT at 0.71 to 0.83 V before PGOOD falls; a fall to 0.9 V in
-1 us, below the operating range, leaves it at 0.86 to 0.87 V in the heavy
-range (0.97 V in the light range). In every case the pin gives only the
-edges expected (it stays high through the falls to 1.4 V and falls once in
-the others), and VOUT never passes 1.019 V while PGOOD is high.
+extracted core): falls in 100 ns and 1 ms keep VOUT within 0.933 and
+1.056 V; the storage running down at 600 uA, three times the heavy range's
+maximum, leaves VOUT at 0.82 to 0.83 V before PGOOD falls; a fall to 0.9 V in
+1 us, below the operating range, leaves it at 0.86 to 0.88 V in the heavy
+range (0.97 V in the light range). In these the output falls with the rail
+at 0.6 and 2.1 V/us, faster than the window's reaction. In every case the
+pin gives only the edges expected (it stays high through the falls to 1.4 V
+and falls once in the others), and VOUT never passes 1.056 V while PGOOD is
+high.
 
 Power-good recipe
 ~~~~~~~~~~~~~~~~~

@@ -6,9 +6,11 @@ baseband logic of a battery-free sensor radio. A four-stage cross-coupled
 rectifier charges a 1 nF storage capacitor (VRECT, 1.4 to 3.0 V). A
 beta-multiplier reference biases a power-good comparator and a capless
 low-dropout regulator, which the comparator enables once VRECT passes 1.32 V
-and disables below 1.17 V. The power-good pin rises once the output has been
-good for several microseconds, and falls with the enable. The regulator has a light range (0 to 20 uA) and a
-heavy range (0 to 200 uA), chosen by LIGHT. Its stability is shown by a
+and disables below 1.17 V. The power-good pin, which swings from 0 to VOUT,
+rises once the output has stayed inside a window of about 0.94 to 1.07 V for
+several microseconds, and falls with the enable or within a few hundred
+nanoseconds of the output leaving 0.9 to 1.1 V. The regulator has a light
+range (0 to 20 uA) and a heavy range (0 to 200 uA), chosen by LIGHT. Its stability is shown by a
 loop-gain measurement that breaks the loop between the feedback divider and
 the amplifier's input, and the extractor that reads it is part of the product.
 The datasheet (doc/datasheet.rst) gives the pins, the operating conditions,
