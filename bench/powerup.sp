@@ -60,7 +60,8 @@ foreach case $caselist
   alterparam trise = $&trise
   reset
 
-  * stop at the first power-good rise, then go on for the hold
+  * stop at the first power-good rise, then go on for the hold. stop compares with a constant, so
+  * 0.5 V stands for half the output
   delete all
   save vrect vout pgood
   stop when v(pgood) > 0.5

@@ -302,7 +302,7 @@ Changing range in regulation
 The range can change at any time while the output regulates. The switched
 compensation plates are parked on a replica of the folding node while they are
 out, so reconnecting them moves the output by at most 6.4 mV (to light) and
-11.9 mV (to heavy) with no load.
+13.1 mV (to heavy) with no load.
 
 Start-up and power-good
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -311,10 +311,23 @@ The reference's bias-ready flag (BOK) reads a copy of the reference's own
 branch current, so it is low while the reference is stopped, whatever the
 rail does. The comparator's enable (EN, internal) rises when BOK is high and
 VRECT passes 1.317 V (1.313 to 1.320 V over the corners), and falls
-0.142 V lower or when BOK falls. EN starts the regulator, which holds the
-heavy range until the output passes about 0.9 V whatever LIGHT says, so that
-the first ramp is fast. After a rail step to 1.8 V the output reaches 0.95 V
-within 8.3 us at every corner.
+0.142 V lower or when BOK falls. EN starts the regulator once the core's
+bias lines are up, because a pass device released onto half-charged bias
+lines overshoots and leaves the output about 50 mV low for tens of
+microseconds (design review DR49). A 0.29 pF capacitor charged from a copy
+of the reference current stands for their charge, and the pass device is
+released when it passes an inverter's threshold. Until then 0.4 of the
+core's reference current is fed back onto IB_EA, which raises every bias
+current of the core by two thirds and shortens the wait by 40%. The timer
+starts with the reference, so an enable that comes later is not delayed.
+The regulator then holds the heavy range, with its bleeder, until the output
+has been good for the power-good hold time whatever LIGHT says, so that the
+first ramp is fast and the light range takes over a settled output. After a
+rail step to 1.8 V the output reaches 0.95 V within 7.7 us at every corner.
+From an empty storage onto a rail of 1.4 or 3.0 V, stepped in 10 ns or
+ramped at 1 V/us, PGOOD rises once in either range and VOUT stays within
+0.987 and 1.005 V while it is high (powerup bench, divider-only and 1 uA or
+20 uA loads, extracted core, every corner).
 
 The PGOOD pin rises only once EN is high and an output-good detector on the
 feedback divider has seen VOUT above about 0.94 V for its hold time, and falls
@@ -420,7 +433,7 @@ Output against load, mismatch-free. The light range moves 0.07 mV over 0 to
    :width: 80%
 
 Rail, power-good and output after a bench rail step to 1.8 V, in both ranges.
-The output reaches 0.95 V 4.9 us after the step, and PGOOD rises about 12 us
+The output reaches 0.95 V 5.3 us after the step, and PGOOD rises about 12 us
 later, after its hold time.
 
 .. image:: datasheet_rail.png
