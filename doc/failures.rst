@@ -297,6 +297,44 @@ Power-good 0.5 us late on a short at slow
    extracted core). The 0.2 us aim is missed by the overloads, whose
    output sags slowly past the detector's held threshold of about 0.925 V.
 
+Output 1.10 V with power-good high on a rail rise, extracted core
+   A rail step from 1.4 to 3.0 V in 10 ns in the light range took VOUT to
+   1.103 V at tt (1.100 V at slow, 1.104 V at fast) with power-good high,
+   and 9 to 12 us back into its band, where the schematic gave 1.037 V. The
+   drawn pass gate carried 97 fF to nets that do not follow the rail
+   (design review DR48). Re-tying all of GATE's wiring to VRECT in the
+   netlist gave the schematic's value, so the wiring was the whole cause.
+   GATE beside VRECT at the far side of each channel cut the other
+   couplings to 58 fF, but its climbs crossed whole channels and VOUT still
+   reached 1.078 V. A gate-to-rail capacitor of 0.49 pF met the 1.05 V aim
+   but added 20 mV of droop at every corner, 28 mV of droop after a range
+   change and cost 5 degrees of phase margin at divider-only load; the same
+   capacitor switched in for the light range only floated through the
+   start-up and kicked VOUT to 0.971 V at the hand-over. Neither was kept.
+   GATE now runs first in each channel under a rail-tied track, its spine
+   beside the rail's, over a metal2 floor on the rail: 1.061, 1.057 and
+   1.063 V, back in band within 1.2 us (railrise bench).
+
+Output 0.947 V with power-good high after a first start on a 1.4 V rail
+   The start-up's heavy range handed over to the light range while the
+   core's bias lines still charged (design review DR49). The hand-over on
+   the held output-good alone did not help: VOUT peaked at 1.12 V before
+   power-good and sat at 0.947 to 1.046 V while it was high (slow, 1.4 V,
+   light, divider only), since the overshoot came from releasing the pass
+   device early. A bias timer before the release cured that, but with the
+   bleeder still on the range latch the forced heavy range rang at
+   divider-only load and handed over at 0.980 V; the bleeder now follows
+   the forced range. The timer alone made the chain miss at slow (0.814 V,
+   because the chain bench ends 5 us after the enable), so 0.4 of the
+   core's reference current is copied back onto IB_EA until the timer
+   expires. With the copy's switch at the mirror's sources it still stole
+   part of the reference once off (rejection at 1.4 V from 35.71 to
+   35.07 dB); with a gain of 0.5 it doubled the reference's start-up kick
+   and raised the thin-oxide stress to 1.33 V at slow; gated by the enable
+   it came during that kick at slow. The switch now sits in the copy's own
+   branch and the gain is 0.4 (powerup bench: 0.988 to 1.005 V with
+   power-good high at every corner and rail, one edge each).
+
 Benches
 -------
 
@@ -403,6 +441,19 @@ Loop sweep starting too close to the inversion limit
 Parameter expression with pi
    ngspice stopped on ``pi`` inside a ``.param`` expression of the match.
    The series loss is written as its value, 6.32 ohm.
+
+Rail-rise step before power-good at slow
+   The rail-rise bench first stepped the rail at 40 us, but the light
+   range's power-good rose at 35 us at slow before the bias timer, too
+   little room for the hold and the check before the step. The step is at
+   50 us. A 50 ns ceiling on the time step gave the 10 ns light rise within
+   0.1 mV of a 5 ns one in a third of the time.
+
+Overload waveforms written at a coarse step
+   The overload bench's 25 ns ceiling on the time step gave the same
+   reaction within 5 ns as a 5 ns ceiling (slow, 3.0 V, all four cases) in
+   less than half the time, so the coarser ceiling is kept; the waveforms
+   are resampled at 5 ns for the window's measurement.
 
 Model
 -----
