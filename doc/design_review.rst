@@ -765,3 +765,99 @@ the drawn periphery.
      - Open, with the work on operating points; the AC benches' nodesets
        now also name the new power-good nodes.
      - psrr, noise benches
+
+Review of the changed power-good plan
+-------------------------------------
+
+The window, the faster fall and the pin in the output's domain were a change
+of topology, so the changed plan was reviewed by a reviewer who took no part
+in it, on a snapshot before the rail-rise and first-start changes and before
+the window's upper side was widened from a 2:1 to a 2.5:1 branch ratio. The
+reviewer ran the overload bench at 1.4, 1.8 and 3.0 V at every corner, the
+project's stress, rail-fall, start-up, range-change, load-step, low-rail and
+power-good benches, and decks of its own (load steps and releases, range
+changes with the pin counted, sags and rises of the output, power-ups,
+collapses and dips of the rail, thresholds with 30 mismatch samples at tt,
+the pin's drive), each on the extracted core. Sound: the reaction (0.17 to
+0.29 us on every sag, rise, short and overload), the idle current (3.828 uA
+light at 1.8 V, unchanged), power-ups onto 1.4 and 3.0 V, rail dips and
+1 us rises, okb on dips, thin oxide in regulation, the pin's drive (1.5 to
+3.7 uA sourced at 90% of 0.9 V, 26 to 58 uA sunk at 0.1 V) and every row of
+the project's benches. The findings below are not fixed in this landing;
+each is listed in signoff/pending. The bias timer, the boost and the held
+hand-over of DR49 are a change of topology too, and have not been put to a
+review of their own; the reviewer's snapshot did not hold them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR58
+     - Upper side falls on in-range releases. A heavy 200 to 0 uA release
+       peaks at 1.079 to 1.082 V and the pin falls for 12.5 to 26.4 us;
+       with 30 mismatch samples at tt the upper threshold spreads with a
+       sigma of 10.3 mV, and the pin fell on a 20 to 0 uA light release in
+       8 of 30 samples and on the droop row's 150 to 10 uA release in 4 of
+       30 (2:1 ratio, thresholds 1.045 to 1.048 V). With the 2.5:1 ratio
+       the window bench reads 1.064 to 1.070 V, still below those peaks.
+     - major: power-good falls on in-range load changes
+     - Open. The upper threshold above the worst in-range overshoot plus
+       3 sigma (about 1.09 V, with larger matched devices), or a filter on
+       the upper side.
+     - not yet covered; a load-step bench that counts the pin's edges,
+       with samples
+   * - DR59
+     - Lower side falls on in-range steps. A heavy 0 to 200 uA step dips
+       VOUT to 0.912 V at tt and 0.913 V at slow and the pin falls for 11.7
+       and 15.8 us; the toggle_heavy_load event falls it at slow (0.922 V),
+       and the droop row's step in 1 of 30 samples at tt. The faster okb
+       now catches dips that the slow one rode through. The falling
+       threshold is 0.929 to 0.946 V, with a sigma of 8.3 mV.
+     - major: power-good falls on a specified event
+     - Open. The lower threshold near 0.91 V, or the fast path only below
+       about 0.9 V.
+     - not yet covered; the same bench, and range_toggle with the pin
+       counted
+   * - DR60
+     - The heavy range's bleeder is gated by the present output-good, so a
+       window fall turns it off: after a 200 to 0 uA release VOUT stays
+       above 1.04 V for 4.2 to 8.1 us (1 us before), and when the bleeder
+       returns VOUT dips to 0.920 to 0.955 V, which trips the lower side
+       again at tt.
+     - major: an 80 mV output dip with no load change
+     - Open. The bleeder and the light override gated by the enable and
+       the lower side, or by the held output-good, not by the window.
+     - not yet covered; lowest VOUT after full-range releases
+   * - DR61
+     - After a released short on a 3.0 V rail VOUT is at 2.98 to 3.00 V,
+       the upper side holds the thin-oxide XNOU off, and its drain rises to
+       VOUT less XNOKC's threshold: 2.18 to 2.28 V across it for 1.2 to
+       25 us, every corner. Before, XNOK held that node at ground.
+     - major: thin-oxide stress on every released overload at a high rail
+     - Open, with the overshoot itself (DR33). XNOU thick-oxide, or the
+       stack reordered so a thick-oxide device takes the drop.
+     - not yet covered; a stress figure on released shorts at 3.0 V
+   * - DR62
+     - The rail collapsing to 0 V in 10 ns or 1 us: EN, OK and HELD fall
+       with the rail, the request stays low and the pin follows VOUT down,
+       which XPP's drain-well diode holds near the rail plus 0.6 V; the pin
+       reads high for 3 to over 20 us with VOUT at 0.79 V down to 0.005 V.
+       The former pin stage did the same.
+     - major outside the operating range
+     - Open. A rail-loss path in the output's domain that pulls the pin
+       down and cuts its pull-up when VRECT falls below VOUT.
+     - not yet covered; collapses to 0 V in the reaction row
+   * - DR63
+     - The netlist's comments and the plan gave about 0.94, 0.925 and
+       1.06 V for thresholds that measure 0.929 to 0.946 V falling, 0.945
+       to 0.959 V rising and 1.045 to 1.048 V upper (2:1 ratio).
+     - figure error
+     - The comments and the datasheet give the window bench's figures
+       (0.928 to 0.944 V and 1.064 to 1.070 V with the 2.5:1 ratio);
+       their spread with mismatch is not yet measured by a bench.
+     - window bench (no row)
