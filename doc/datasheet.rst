@@ -76,7 +76,7 @@ Pins
      - Power-good, driven from VOUT by a thick-oxide inverter, so that it
        cannot be high while VOUT is absent. High while the enable is high
        and VOUT has stayed inside the window of about 0.94 to 1.07 V for the
-       hold time (7 us at fast to 19 us at slow). Low within the reaction
+       hold time (7 us at fast to 17 us at slow). Low within the reaction
        time when VOUT leaves 0.9 to 1.1 V, and at once when the enable
        falls. It counts as high above half of VOUT. The regulator's enable
        is internal.
@@ -180,7 +180,7 @@ from ``make model-record`` (runs/model.txt).
      - cold start, fast / tt / slow
      - 7.3
      - 11.5
-     - 19.1
+     - 16.5
      - extracted core
    * - Output while PGOOD is high (V)
      - rail falls 3.0 to 1.4 V in 10 ns to 4 us, 200 uA run-down, power-ups
@@ -370,11 +370,11 @@ and compare its branches by width ratio. The
 pin is driven from VOUT by a thick-oxide inverter whose gates take the
 VRECT-domain request, so it swings 0 to VOUT and is low while VOUT is absent.
 The hold time is a 25 nA current charging 0.48 pF:
-7.3 us at fast, 11.5 us at tt and 19.1 us at slow in the cold start below,
+7.3 us at fast, 11.5 us at tt and 16.5 us at slow in the cold start below,
 from the output reaching 0.95 V to the pin.
-From an empty storage the enable rises at 18.4, 23.1 and 15.0 us, the output
-reaches 0.95 V at 21.4, 26.9 and 17.1 us and PGOOD rises at 32.8, 46.0 and
-24.4 us (tt, slow, fast;
+From an empty storage the enable rises at 18.5, 23.1 and 15.0 us, the output
+reaches 0.95 V at 21.4, 27.9 and 16.9 us and PGOOD rises at 32.9, 44.4 and
+24.2 us (tt, slow, fast;
 ``make coldstart``, runs/coldstart.txt, extracted core). Charging the 100 pF
 output costs about 100 pC, which the 1 nF storage must supply, so the rail
 dips by about 0.1 V when the regulator starts.

@@ -111,11 +111,11 @@ means lie within 50 mV, found by a short search (design review DR20). It is
 never extrapolated.
 
 The cold start from an empty rail (`make coldstart`, runs/coldstart.txt,
-extracted core): the enable rises at 18.4 / 23.1 / 15.0 us (tt / slow / fast),
-VOUT reaches 0.95 V at 21.4 / 26.9 / 17.1 us, power-good rises at 32.8 /
-46.0 / 24.4 us and VOUT ends at 1.0007 / 1.0005 / 1.0010 V; the lowest VRECT
-after the enable is 1.363 to 1.367 V. The three corners ran side by side in
-32, 41 and 26 minutes on a machine running other simulations as well.
+extracted core): the enable rises at 18.5 / 23.1 / 15.0 us (tt / slow / fast),
+VOUT reaches 0.95 V at 21.4 / 27.9 / 16.9 us, power-good rises at 32.9 /
+44.4 / 24.2 us and VOUT ends at 1.0005 / 1.0004 / 1.0008 V; the lowest VRECT
+after the enable is 1.362 to 1.366 V. The three corners ran side by side on
+a machine running other simulations as well.
 
 ## Commands
 
