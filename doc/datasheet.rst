@@ -184,34 +184,34 @@ from ``make model-record`` (runs/model.txt).
      - extracted core
    * - Output while PGOOD is high (V)
      - rail falls 3.0 to 1.4 V in 10 ns to 4 us, 200 uA run-down, power-ups
-     - 0.919
+     - 0.932
      -
-     - 1.028
+     - 1.067
      - extracted core
    * - Output while PGOOD is high (V)
      - 10 us short of VOUT and 10 us at three times the range's maximum,
        released, 1.8 and 3.0 V, outside the reaction time
-     - {WMIN}
+     - 0.900
      -
-     - {WMAX}
+     - 1.091
      - extracted core
    * - PGOOD reaction (us)
      - from VOUT leaving 0.9 to 1.1 V to PGOOD low, same cases
      -
      -
-     - {REACT}
+     - 0.31
      - extracted core
    * - Output while PGOOD is high (V)
      - rail steps from 1.4 to 3.0 V in 10 ns and 1 us
-     - {RRMIN}
+     - 0.982
      -
-     - {RRMAX}
+     - 1.063
      - extracted core
    * - Output while PGOOD is high (V)
      - power-ups onto 1.4 and 3.0 V in 10 ns and at 1 V/us
-     - {PUMIN}
+     - 0.989
      -
-     - {PUMAX}
+     - 1.005
      - extracted core
    * - Output back within 0.96 to 1.04 V after a fall (us)
      - from the rail settling at 1.4 V
@@ -392,9 +392,9 @@ range or 20 uA in the heavy range, and counts the pin's edges. On the
 extracted core, at every corner:
 
 * Falls from 3.0 to 1.4 V in 10 ns, 1 us and 4 us: PGOOD stays high and VOUT
-  stays within 0.919 to 1.028 V. The lowest values come from the
-  heavy range's 10 ns fall; the light range stays above 0.954 V. VOUT
-  is back within 0.96 to 1.04 V at most 2.7 us after the rail settles.
+  stays within 0.932 to 1.067 V. The extremes come from the
+  heavy range's 10 ns fall; the light range stays above 0.960 V. VOUT
+  is back within 0.96 to 1.04 V at most 1.2 us after the rail settles.
 * The storage alone running down from 1.8 V at 200 uA: PGOOD falls while
   VOUT is still above 0.935 V.
 * Power-ups from 0 to 1.8 V at 1 V/us and at 1 V/ms, in either range: PGOOD
@@ -423,7 +423,7 @@ Power-good recipe
 * Read PGOOD with logic supplied from VOUT. The pin swings 0 to VOUT.
 * On the fall of PGOOD, stop at once: it falls before VOUT leaves 0.9 V for
   storage run-downs up to 200 uA and rail falls down to 1.4 V, and at most
-  {REACT} us after VOUT leaves 0.9 to 1.1 V on a short or an overload.
+  0.31 us after VOUT leaves 0.9 to 1.1 V on a short or an overload.
 * After PGOOD falls, wait for its next rise; it does not rise again until
   VOUT has been back inside its window for the hold time.
 

@@ -293,8 +293,9 @@ Power-good 0.5 us late on a short at slow
    PMOS went back to minimum, the other gates on okb were made minimum
    (0.27 us at slow), and the inverter's pull-up was starved to 0.1 uA so
    that it trips at an NMOS threshold: 0.08 to 0.24 us on a short and 0.24
-   to 0.29 us on a three-times overload over the corners (overload bench,
-   extracted core). The 0.2 us aim is missed by the overloads, whose
+   to 0.29 us on a three-times overload over the corners while it was
+   designed, and at most 0.31 us in the CI run of the final circuit
+   (overload bench, extracted core). The 0.2 us aim is missed by the overloads, whose
    output sags slowly past the detector's held threshold of about 0.925 V.
 
 Output 1.10 V with power-good high on a rail rise, extracted core
