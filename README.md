@@ -32,78 +32,100 @@ the electrical characteristics and a recipe for each load range.
 ## Results
 
 The figures below come from one whole run of the CI job on a clean clone of
-commit 6c281ef with an empty HOME (2026-12-26), in which every regulator deck
+commit 74ddb37 with an empty HOME (2026-12-26), in which every regulator deck
 simulated the extracted core (layout/core.tcl) and the other blocks (rect,
 ibias, pgood) their schematics; the sign-off command's own table calls these
 rows "schematic" because those blocks are not drawn. "Worst" is the worst
 value over the corners that the row runs at, and for the output rows mean less
 or plus three sigma of 30 mismatch samples at 1.4 and 3.0 V. Every binding row
-is met (46 of 46); of the stretch rows, railfall_vout_min_aim is missed
-(signoff/pending, railfall_aim). model_psrr is the model's rejection at
-100 kHz against the extracted core's at tt, the larger difference of the two
-loads. The run's verdict was SIGNOFF OPEN, because the planted fault
-fault_cascode_length is not caught by the rejection row (signoff/pending).
-The whole job took 26.2 minutes on 8 cores with nothing else running; the
-specification rows took 20.0 minutes and the planted faults 5.7 minutes.
+is met (the 56 items of the sign-off's spec check). Of the stretch rows, the aims of the rail-fall, rail-rise and
+window rows and of the power-good reaction are missed (signoff/pending).
+model_psrr is the model's rejection at 100 kHz against the extracted core's at
+tt, the larger difference of the two loads. The run's verdict was
+SIGNOFF OPEN, because the planted faults fault_cascode_length and
+fault_reference_cap are not caught (signoff/pending).
+The whole job took 46.7 minutes and 273 CPU-minutes (user and system) on
+8 cores, with the cold-start and crossings records and other simulations
+running beside it, so neither figure is that of an idle machine; the
+specification rows took 37.5 minutes and the planted faults 8.5 minutes.
 
 | Row | Limit | tt | Worst (where) | Verdict |
 |---|---|---|---|---|
-| rail_40u | at least 1.4 V | 2.817 | 2.569 (fast) | met |
-| chain_typ | at least 0.96 and at most 1.04 V | 0.9972 | 0.9972 (tt) | met |
-| chain_corners | at least 0.96 and at most 1.04 V | 0.9972 | 0.9972 (tt) | met |
-| vout_light_min | at least 0.96 V | - | 0.9822 (fast_vdd_3.0, 3 sigma of 30) | met |
-| vout_light_max | at most 1.04 V | - | 1.017 (fast_vdd_3.0, 3 sigma of 30) | met |
-| vout_heavy_min | at least 0.96 V | - | 0.9876 (fast_vdd_1.4, 3 sigma of 30) | met |
-| vout_heavy_max | at most 1.04 V | - | 1.013 (fast_vdd_3.0, 3 sigma of 30) | met |
-| pm_light_min_load | at least 50 deg | 63.48 | 62.97 (slow) | met |
-| pm_light_max_load | at least 50 deg | 88.34 | 87.12 (fast) | met |
-| pm_heavy_min_load | at least 50 deg | 59.95 | 59.92 (fast) | met |
-| pm_heavy_max_load | at least 50 deg | 88.69 | 85.12 (fast) | met |
-| gm_light_min_load | at least 10 dB | 27.54 | 26.85 (fast) | met |
-| gm_light_max_load | at least 10 dB | 31.88 | 31.88 (tt) | met |
-| gm_heavy_min_load | at least 10 dB | 30.64 | 29.09 (fast) | met |
-| gm_heavy_max_load | at least 10 dB | 29.34 | 29.24 (slow) | met |
-| psrr_100k | at least 26 dB | 36.68 | 35.1 (slow) | met |
-| droop | at most 120 mV | 61.01 | 64.21 (fast) | met |
-| iq_light | at most 4 uA | 3.828 | 3.828 (tt) | met |
-| iq_heavy | at most 25 uA | 20.88 | 20.88 (tt) | met |
-| pg_rise | at least 1.25 and at most 1.35 V | 1.317 | 1.32 (slow) | met |
-| pg_hysteresis | at least 0.1 V | 0.1424 | 0.1351 (fast) | met |
-| t_start | at most 20 us | 4.89 | 8.241 (slow) | met |
-| iref_start | at least 0.05 uA | 0.194 | 0.154 (slow) | met |
-| model_psrr | at most 3 dB | 1.094 | 1.094 (tt) | met |
-| noise (stretch) | at most 300 uV | 220.7 | 244.1 (fast) | met |
-| rect_eff_peak (stretch) | at least 30 % | 57.88 | 57.88 (tt) | met |
-| vout_rail_119 | at least 0.96 and at most 1.04 V | 1 | 1 (fast) | met |
-| toggle_to_light | at most 40 mV | - | 6.352 (fast_vdd_3.0) | met |
-| toggle_to_heavy | at most 40 mV | - | 11.88 (fast_vdd_1.4) | met |
-| toggle_heavy_load | at most 120 mV | - | 77.56 (slow_vdd_1.4) | met |
-| step_light_overshoot | at most 20 % | - | 0.1655 (slow) | met |
-| step_heavy_overshoot | at most 20 % | - | 1.776 (fast) | met |
-| lv_stress | at most 1.5 V | 1.098 | 1.142 (slow) | met |
-| railfall_vout_min | at least 0.9 V | 0.9189 | 0.9189 (tt) | met |
-| railfall_vout_max | at most 1.1 V | 1.005 | 1.028 (fast) | met |
-| railfall_vout_min_aim (stretch) | at least 0.95 V | 0.9189 | 0.9189 (tt) | missed |
-| railfall_vout_max_aim (stretch) | at most 1.05 V | 1.005 | 1.028 (fast) | met |
-| railfall_recover | at most 20 us | 2.307 | 2.689 (slow) | met |
+| rail_40u | at least 1.4 V | 2.817 | 2.5694 (fast) | met |
+| chain_typ | at least 0.96 and at most 1.04 V | 0.9993 | 0.99929 (tt) | met |
+| chain_corners | at least 0.96 and at most 1.04 V | 0.9993 | 0.99679 (slow) | met |
+| vout_light_min | at least 0.96 V | - | 0.98223 (fast_vdd_3.0, 3 sigma of 30) | met |
+| vout_light_max | at most 1.04 V | - | 1.0147 (fast_vdd_3.0, 3 sigma of 30) | met |
+| vout_heavy_min | at least 0.96 V | - | 0.98966 (fast_vdd_3.0, 3 sigma of 30) | met |
+| vout_heavy_max | at most 1.04 V | - | 1.0106 (fast_vdd_3.0, 3 sigma of 30) | met |
+| pm_light_min_load | at least 50 deg | 63.47 | 62.953 (slow) | met |
+| pm_light_max_load | at least 50 deg | 88.26 | 87.051 (fast) | met |
+| pm_heavy_min_load | at least 50 deg | 59.6 | 59.598 (tt) | met |
+| pm_heavy_max_load | at least 50 deg | 88.2 | 84.684 (fast) | met |
+| gm_light_min_load | at least 10 dB | 27.64 | 27.093 (fast) | met |
+| gm_light_max_load | at least 10 dB | 32.06 | 32.062 (tt) | met |
+| gm_heavy_min_load | at least 10 dB | 31.29 | 29.841 (fast) | met |
+| gm_heavy_max_load | at least 10 dB | 29.59 | 29.467 (slow) | met |
+| psrr_100k | at least 26 dB | 38.73 | 36.909 (slow) | met |
+| droop | at most 120 mV | 61.17 | 64.213 (fast) | met |
+| iq_light | at most 4 uA | 3.828 | 3.8282 (tt) | met |
+| iq_heavy | at most 25 uA | 20.88 | 20.884 (tt) | met |
+| pg_rise | at least 1.25 and at most 1.35 V | 1.317 | 1.3197 (slow) | met |
+| pg_hysteresis | at least 0.1 V | 0.1424 | 0.13507 (fast) | met |
+| t_start | at most 20 us | 5.254 | 7.6651 (slow) | met |
+| iref_start | at least 0.05 uA | 0.194 | 0.15405 (slow) | met |
+| model_psrr | at most 3 dB | 1.414 | 1.414 (tt) | met |
+| noise (stretch) | at most 300 uV | 221.4 | 244.8 (fast) | met |
+| rect_eff_peak (stretch) | at least 30 % | 57.88 | 57.881 (tt) | met |
+| vout_rail_119 | at least 0.96 and at most 1.04 V | 1 | 1.0003 (fast) | met |
+| toggle_to_light | at most 40 mV | - | 5.7343 (fast_vdd_3.0) | met |
+| toggle_to_heavy | at most 40 mV | - | 14.151 (fast_vdd_1.4) | met |
+| toggle_heavy_load | at most 120 mV | - | 77.686 (slow_vdd_1.4) | met |
+| step_light_overshoot | at most 20 % | 0.04899 | 0.1601 (slow) | met |
+| step_heavy_overshoot | at most 20 % | 0.9412 | 1.951 (fast) | met |
+| lv_stress | at most 1.5 V | 1.112 | 1.1423 (slow) | met |
+| railfall_vout_min | at least 0.9 V | 0.9335 | 0.93217 (fast) | met |
+| railfall_vout_max | at most 1.1 V | 1.005 | 1.0671 (fast) | met |
+| railfall_vout_min_aim (stretch) | at least 0.95 V | 0.9335 | 0.93217 (fast) | missed |
+| railfall_vout_max_aim (stretch) | at most 1.05 V | 1.005 | 1.0671 (fast) | missed |
+| railfall_recover | at most 20 us | 1.039 | 1.1861 (slow) | met |
 | railfall_pg_glitches | at most 0 edges | 0 | 0 (tt) | met |
+| railrise_vout_min | at least 0.9 V | 0.9817 | 0.98172 (tt) | met |
+| railrise_vout_max | at most 1.1 V | 1.061 | 1.0633 (fast) | met |
+| railrise_vout_max_aim (stretch) | at most 1.05 V | 1.061 | 1.0633 (fast) | missed |
+| railrise_recover | at most 20 us | 1.179 | 1.1789 (tt) | met |
+| railrise_recover_aim (stretch) | at most 5 us | 1.179 | 1.1789 (tt) | met |
+| railrise_pg_edges | at most 0 edges | 0 | 0 (tt) | met |
+| powerup_vout_min | at least 0.9 V | - | 0.98861 (fast_vdd_3.0) | met |
+| powerup_vout_max | at most 1.1 V | - | 1.0051 (fast_vdd_1.4) | met |
+| powerup_pg_edges | at most 0 edges | - | 0 (tt_vdd_1.4) | met |
 | bok_early | at most 100 ns | 33.8 | 46.9 (fast) | met |
-| psrr_100k_low_rail | at least 26 dB | 35.7 | 35.7 (tt_vdd_1.4) | met |
-| droop_low_rail | at most 120 mV | 62.06 | 66.66 (fast_vdd_1.4) | met |
-| pm_low_rail_light_0 | at least 50 deg | 64.08 | 64.08 (tt_vdd_1.4) | met |
-| gm_low_rail_light_0 | at least 10 dB | 27.33 | 25.33 (fast_vdd_1.4) | met |
-| pm_low_rail_light_max | at least 50 deg | 88.52 | 87.52 (fast_vdd_1.4) | met |
-| gm_low_rail_light_max | at least 10 dB | 32.55 | 31.82 (fast_vdd_1.4) | met |
-| pm_low_rail_heavy_0 | at least 50 deg | 60.05 | 60.01 (fast_vdd_1.4) | met |
-| gm_low_rail_heavy_0 | at least 10 dB | 30.52 | 28.64 (fast_vdd_1.4) | met |
-| pm_low_rail_heavy_max | at least 50 deg | 88.69 | 85.15 (fast_vdd_1.4) | met |
-| gm_low_rail_heavy_max | at least 10 dB | 29.19 | 29.19 (tt_vdd_1.4) | met |
+| window_vout_min | at least 0.9 V | - | 0.90036 (slow_vdd_1.8) | met |
+| window_vout_max | at most 1.1 V | - | 1.0912 (fast_vdd_1.8) | met |
+| window_vout_min_aim (stretch) | at least 0.95 V | - | 0.90036 (slow_vdd_1.8) | missed |
+| window_vout_max_aim (stretch) | at most 1.05 V | - | 1.0912 (fast_vdd_1.8) | missed |
+| pg_reaction | at most 0.5 us | - | 0.31 (fast_vdd_3.0) | met |
+| pg_reaction_aim (stretch) | at most 0.2 us | - | 0.31 (fast_vdd_3.0) | missed |
+| psrr_100k_low_rail | at least 26 dB | - | 37.466 (tt_vdd_1.4) | met |
+| droop_low_rail | at most 120 mV | - | 66.592 (fast_vdd_1.4) | met |
+| pm_low_rail_light_0 | at least 50 deg | - | 64.069 (tt_vdd_1.4) | met |
+| gm_low_rail_light_0 | at least 10 dB | - | 25.57 (fast_vdd_1.4) | met |
+| pm_low_rail_light_max | at least 50 deg | - | 87.459 (fast_vdd_1.4) | met |
+| gm_low_rail_light_max | at least 10 dB | - | 32.023 (fast_vdd_1.4) | met |
+| pm_low_rail_heavy_0 | at least 50 deg | - | 59.712 (tt_vdd_1.4) | met |
+| gm_low_rail_heavy_0 | at least 10 dB | - | 29.337 (fast_vdd_1.4) | met |
+| pm_low_rail_heavy_max | at least 50 deg | - | 84.744 (fast_vdd_1.4) | met |
+| gm_low_rail_heavy_max | at least 10 dB | - | 29.425 (tt_vdd_1.4) | met |
 
 Wall time of each bench in that run, the slowest corner, with the benches
-sharing the 8 cores: railfall 423 s, chain 421 s, rect 205 s, model 179 s,
-loop 140 s, loadstep 107 s, psrr 90 s, noise 89 s, iq 50 s, stress 46 s,
-range_toggle 43 s, startup 33 s, rect_eff 32 s, lowrail 22 s, one ldo_dc
-mismatch sample 20 s, droop 18 s, bias_start 8 s, pgood 2 s.
+sharing the 8 cores and, beside the CI job, the cold-start and crossings
+records running niced: chain 795 s, railfall 662 s, model 310 s, rect 295 s,
+loop 254 s, noise 176 s, powerup 173 s, overload 162 s, psrr 158 s, loadstep
+153 s, iq 100 s, railrise 76 s, range_toggle 75 s, startup 74 s, stress 70 s,
+one ldo_dc mismatch sample 63 s, rect_eff 48 s, lowrail 48 s, droop 34 s,
+bias_start 12 s, pgood 2 s. chain, railfall and model took more than a quarter
+of their time-outs in this loaded run (421, 423 and 179 s in the previous
+landing's idle run); no idle run was made on this landing.
 
 rail_40u is the rail at which the storage's charge rate at 40 uA falls to zero,
 interpolated between two preset runs whose slopes have opposite signs and whose
