@@ -73,8 +73,9 @@ Pins
    * - PGOOD
      - output
      - 0 or VOUT
-     - Power-good, driven from VOUT by a thick-oxide inverter, so that it
-       cannot be high while VOUT is absent. High while the enable is high
+     - Power-good, driven from VOUT by a thick-oxide inverter. A rail
+       that collapses to 0 V leaves it following VOUT down (design review
+       DR62). High while the enable is high
        and VOUT has stayed inside the window of about 0.94 to 1.07 V for the
        hold time (7 us at fast to 17 us at slow). Low within the reaction
        time when VOUT leaves 0.9 to 1.1 V, and at once when the enable
@@ -368,7 +369,7 @@ the reaction time when VOUT leaves 0.9 to 1.1 V, through one inverter that
 bypasses the hold. The window's two sides share the detector's 50 nA tail
 and compare its branches by width ratio. The
 pin is driven from VOUT by a thick-oxide inverter whose gates take the
-VRECT-domain request, so it swings 0 to VOUT and is low while VOUT is absent.
+VRECT-domain request, so it swings 0 to VOUT.
 The hold time is a 25 nA current charging 0.48 pF:
 7.3 us at fast, 11.5 us at tt and 16.5 us at slow in the cold start below,
 from the output reaching 0.95 V to the pin.

@@ -857,7 +857,9 @@ review of their own; the reviewer's snapshot did not hold them.
        1.06 V for thresholds that measure 0.929 to 0.946 V falling, 0.945
        to 0.959 V rising and 1.045 to 1.048 V upper (2:1 ratio).
      - figure error
-     - The comments and the datasheet give the window bench's figures
-       (0.928 to 0.944 V and 1.064 to 1.070 V with the 2.5:1 ratio);
-       their spread with mismatch is not yet measured by a bench.
+     - The datasheet gives the window bench's figures (0.928 to 0.944 V
+       held and 1.064 to 1.070 V upper with the 2.5:1 ratio); the
+       netlist's comments on the lower side still give about 0.94 and
+       0.925 V, and the spread with mismatch is not yet measured by a
+       bench.
      - window bench (no row)
