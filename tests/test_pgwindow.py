@@ -123,3 +123,4 @@ def test_missing_case_fails_the_run(tmp_path, capsys):
         write(tmp_path / f"overload_{case}.txt", *trace())
     assert pgwindow.main(["pgwindow", str(tmp_path)]) == 1
     assert "overload_over_heavy.txt" in capsys.readouterr().out
+

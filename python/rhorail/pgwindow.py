@@ -70,11 +70,10 @@ def window(time, vout, pgood, reaction_s=REACTION_S, band=BAND_V):
         stop = start + low[0] if low.size else end
         stop_time = time[stop] if stop < len(time) else time[-1]
         reaction = max(reaction, float(stop_time - time[start]))
-    if np.any(judged):
-        lowest = float(np.min(vout[judged]))
-        highest = float(np.max(vout[judged]))
-    else:
-        lowest, highest = band
+    if not np.any(judged):
+        raise WindowError("power-good was high only within reaction times")
+    lowest = float(np.min(vout[judged]))
+    highest = float(np.max(vout[judged]))
     return lowest, highest, reaction, len(runs)
 
 
